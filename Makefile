@@ -1,18 +1,34 @@
 # Ratiometric VFC
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock clean
+.PHONY: sim test pytest signoff lock layout crossings jitter-check mismatch-corners clean
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 # run the converter at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/vfc.toml function --corner tt
 	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner tt
 
-# measurement tests, then the whole sign-off on every configuration
-test: pytest signoff
+# layouts, measurement tests, then the whole sign-off on every configuration
+test: layout pytest signoff
+
+# draw each block in batch Magic, one folder a block for its saved cells
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@echo "== magic layout/$*.tcl"
+	@mkdir -p build/gds build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -n 20 build/layout/$*/magic.log; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -22,6 +38,28 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# each block's shortest bench at the locked corners and the crossings, outside CI
+JOBS ?= 6
+CROSSING_BENCHES := headroom stability comparator current_source fullscale startup
+crossings:
+	@mkdir -p build
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	  --corner $$($(PYTHON) -m vfc.crossings --corners) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; \
+	  $(PYTHON) -m vfc.crossings build/crossings.log doc/crossings.rst && exit $$status
+
+# seeded noise on both thresholds, against the jitter estimator, outside CI
+jitter-check:
+	@mkdir -p build
+	$(SIGNOFF) sim sweeps/jitter_check.toml jitter_check --corner tt --at sigma=0,1m -j 2 \
+	  --out build/jitter-check 2>&1 | tee build/jitter-check.log
+
+# full scale under 30 mismatch samples at the slow and fast corners, outside CI
+mismatch-corners:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner slow,fast --samples 30 -j $(JOBS) \
+	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
 
 # copy the locked limits again
 lock:

@@ -13,7 +13,7 @@ xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 
 * feed the full-scale signal current into a REFP diode
 iin REFP 0 3u
-xrefp REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xrefp REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * hold the ramp of a static copy at a fraction of VDD, direction through 1 kOhm
 eramp RAMPS 0 VDD 0 0.3333333

@@ -5,6 +5,7 @@
 .include ../circuit/divider.spice
 .include ../circuit/comparator_hi.spice
 .include ../circuit/comparator_lo.spice
+.include ../circuit/current_source.spice
 
 * supply, bias current and enable
 vdd VDD 0 {vdd}
@@ -19,14 +20,21 @@ vin VINS 0 {vdd*vfrac}
 rin VINS VIN 1k
 
 * V-I loop
-xamp VDD 0 VIN FB GATE NB PB NCAS opamp
+xamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
 xvi VDD 0 GATE FB REFP PCAS EN vi_converter
 
-* current_source load on REFP, two more mirror units and wiring
-vsink SINK 0 {vdd/2}
-xunit1 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xunit2 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
-cref REFP 0 50f
+* current source on REFP, its ramp held past a threshold through 1 kOhm
+* The overshoot allows 50 ns of loop delay at the slow corner's 0.36 mV/ns full-scale slope.
+.param over=20m
+.param dnstate=0
+.param vramp={2*vdd/3 + over}
+vdn DNS 0 {vdd*dnstate}
+rdn DNS DN 1k
+vdnb DNBS 0 {vdd*(1 - dnstate)}
+rdnb DNBS DNB 1k
+vramp RAMPS 0 {vramp}
+rramp RAMPS RAMP 1k
+xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
 
 * comparators balanced at their thresholds, INP on the divider tap through 1 kOhm
 xdiv VDD 0 EN VHI VLO divider
@@ -44,6 +52,12 @@ xcmplo VDD 0 INPLO VLO PB EN SET comparator_lo
 .save @m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xsrc.xsource_to_ramp.msky130_fd_pr__pfet_01v8_lvt[vds]
+.save @m.xsrc.xsink.msky130_fd_pr__nfet_01v8[vds] @m.xsrc.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xsrc.xsink_cascode.msky130_fd_pr__nfet_01v8[vds] @m.xsrc.xsink_cascode.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xsrc.xsink_to_ramp.msky130_fd_pr__nfet_01v8[vds]
 .save @m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -68,9 +82,28 @@ let cmplo_pair_margin_mv = min(margin(@m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lv
 let cmplo_tail_margin_mv = margin(@m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print cmphi_pair_margin_mv cmphi_tail_margin_mv cmplo_pair_margin_mv cmplo_tail_margin_mv
 
+* source at the ramp's top, charging
+let source_unit_margin_mv = margin(@m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_cascode_margin_mv = margin(@m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_switch_drop_mv = 1000*abs(@m.xsrc.xsource_to_ramp.msky130_fd_pr__pfet_01v8_lvt[vds])
+print source_unit_margin_mv source_cascode_margin_mv source_switch_drop_mv
+
+* sink at the ramp's bottom, discharging
+echo "headroom: sink at VLO less the overshoot"
+alterparam dnstate=1
+alterparam vramp={vdd/3 - over}
+reset
+op
+let sink_unit_margin_mv = margin(@m.xsrc.xsink.msky130_fd_pr__nfet_01v8[vds], @m.xsrc.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_cascode_margin_mv = margin(@m.xsrc.xsink_cascode.msky130_fd_pr__nfet_01v8[vds], @m.xsrc.xsink_cascode.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_switch_drop_mv = 1000*abs(@m.xsrc.xsink_to_ramp.msky130_fd_pr__nfet_01v8[vds])
+print sink_unit_margin_mv sink_cascode_margin_mv sink_switch_drop_mv
+
 * minimum input, VIN = VDD/150
 echo "headroom: operating point at VIN = VDD/150"
 alterparam vfrac=0.006666667
+alterparam dnstate=0
+alterparam vramp={2*vdd/3 + over}
 reset
 op
 let opamp_pair_margin_min_mv = min(margin(@m.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]), margin(@m.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

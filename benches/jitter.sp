@@ -3,7 +3,9 @@ Converter period jitter estimate at full scale
 
 * Period jitter is estimated from .noise, because ngspice devices are silent in transient.
 * Each comparator sits at its trip point with the real divider on INN, and the current path
-* runs at full scale with RAMP held at mid-ramp through a sense source.
+* runs at full scale with RAMP held at mid-ramp through a sense source, once charging and
+* once discharging. A short transient at the full-scale slope gives each comparator's delay,
+* which sets the window over which it integrates its input noise.
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 ven ENS 0 {vdd}
@@ -12,23 +14,28 @@ xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 xdiv VDD 0 EN VHI VLO divider
 
 * upper comparator at its trip point
-vinphi INPHIS 0 {2*vdd/3}
+* The ramp waveforms are set in the control block from the measured slope.
+vinphi INPHIS 0 dc {2*vdd/3} pwl(0 {2*vdd/3} 1u {2*vdd/3})
 rinphi INPHIS INPHI 1k
 xcmphi VDD 0 INPHI VHI NB EN RESET comparator_hi
 xlatchhi VDD 0 0 RESET EN DNHI DNBHI OUTHI latch
 
 * lower comparator at its trip point
-vinplo INPLOS 0 {vdd/3}
+vinplo INPLOS 0 dc {vdd/3} pwl(0 {vdd/3} 1u {vdd/3})
 rinplo INPLOS INPLO 1k
 xcmplo VDD 0 INPLO VLO PB EN SET comparator_lo
 xlatchlo VDD 0 SET 0 EN DNLO DNBLO OUTLO latch
 
-* current path at full scale, charging, RAMP held at mid-ramp
+* current path at full scale, RAMP held at mid-ramp
 vvin VINS 0 {vdd/3}
 rvin VINS VIN 1k
-xopamp VDD 0 VIN FB GATE NB PB NCAS opamp
+xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
 xvi VDD 0 GATE FB REFP PCAS EN vi_converter
-xsrc VDD 0 REFP NCAS PCAS EN 0 VDD RAMP current_source
+vdn DNS 0 0
+rdn DNS DN 1k
+vdnb DNBS 0 {vdd}
+rdnb DNBS DNB 1k
+xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
 xcap RAMP 0 timing_cap
 xcmphiload VDD 0 RAMP VHI NB EN RESETLOAD comparator_hi
 xcmploload VDD 0 RAMP VLO PB EN SETLOAD comparator_lo
@@ -38,12 +45,14 @@ vhold RAMPS 0 {vdd/2} ac 0
 hsense ISENSE 0 vsense 1e6
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
-set half = $&v(VDD)
 let halfv = v(VDD)/2
 set half = "$&halfv"
 set vhi = "$&v(VHI)"
 set vlo = "$&v(VLO)"
+set vdd_level = "$&v(VDD)"
 let i_fs = i(vsense)*1e6
 set i_fs_ua = "$&i_fs"
 echo "i_fs_ua = $i_fs_ua"
@@ -70,28 +79,39 @@ set trip_lo = "$&trip_lo"
 alter vinphi dc = $trip_hi
 alter vinplo dc = $trip_lo
 
-* integrate each comparator's output noise and refer it to its input by the gain at 10 Hz
+* write each comparator's input-referred noise density
 alter vinphi ac = 1
-noise v(xcmphi.X) vinphi dec 10 10 1e9
-set total_hi = "$&onoise_total"
-ac lin 1 10 10
-let sigma_hi_mv = 1e3*$total_hi/abs(v(xcmphi.X))
-echo "sigma_hi_mv = $&sigma_hi_mv"
+noise v(xcmphi.X) vinphi dec 20 10 1e9
+setplot previous
+wrdata jitter_noise_hi inoise_spectrum
+setplot next
 alter vinphi ac = 0
 alter vinplo ac = 1
-noise v(xcmplo.X) vinplo dec 10 10 1e9
-set total_lo = "$&onoise_total"
-ac lin 1 10 10
-let sigma_lo_mv = 1e3*$total_lo/abs(v(xcmplo.X))
-echo "sigma_lo_mv = $&sigma_lo_mv"
+noise v(xcmplo.X) vinplo dec 20 10 1e9
+setplot previous
+wrdata jitter_noise_lo inoise_spectrum
+setplot next
 alter vinplo ac = 0
 
-* average the ramp current's noise density from f/10 to 10f of full scale
+* write the ramp current's noise density, charging and then discharging
 alter vvin ac = 1
-noise v(ISENSE) vvin lin 100 25e3 2.5e6
-let current_density_a2hz = (onoise_total/1e6)^2/(2.5e6 - 25e3)
-echo "current_density_a2hz = $&current_density_a2hz"
+noise v(ISENSE) vvin dec 20 10 1e8
+setplot previous
+wrdata jitter_noise_charge onoise_spectrum
+setplot next
+alter vdn dc = $vdd_level
+alter vdnb dc = 0
+op
+let i_discharge = -i(vsense)*1e6
+echo "i_discharge_ua = $&i_discharge"
+noise v(ISENSE) vvin dec 20 10 1e8
+setplot previous
+wrdata jitter_noise_discharge onoise_spectrum
+setplot next
 alter vvin ac = 0
+alter vdn dc = 0
+alter vdnb dc = $vdd_level
+op
 
 * measure the ramp capacitance at 1 MHz for the slope I/C
 alter vhold ac = 1
@@ -102,5 +122,35 @@ let period_us = 2*($vhi - $vlo)/slope_mv_per_ns
 echo "capacitance_pf = $&capacitance_pf"
 echo "slope_mv_per_ns = $&slope_mv_per_ns"
 echo "period_us = $&period_us"
+alter vhold ac = 0
+
+* ramp both comparators through their thresholds at the full-scale slope
+let rise_time = (0.2 + 0.09)/(slope_mv_per_ns*1e6)
+let hi_wave = vector(6)
+let hi_wave[0] = 0
+let hi_wave[1] = $vhi - 0.2
+let hi_wave[2] = 200n
+let hi_wave[3] = $vhi - 0.2
+let hi_wave[4] = 200n + rise_time
+let hi_wave[5] = $vhi + 0.09
+alter @vinphi[pwl] = hi_wave
+let lo_wave = vector(6)
+let lo_wave[0] = 0
+let lo_wave[1] = $vlo + 0.2
+let lo_wave[2] = 200n
+let lo_wave[3] = $vlo + 0.2
+let lo_wave[4] = 200n + rise_time
+let lo_wave[5] = $vlo - 0.09
+alter @vinplo[pwl] = lo_wave
+let stop_time = 200n + rise_time + 200n
+tran 0.2n $&stop_time 0 0.5n
+meas tran cross_hi when v(INPHI)=v(VHI) rise=1
+meas tran out_hi when v(RESET)=$half rise=1
+meas tran cross_lo when v(INPLO)=v(VLO) fall=1
+meas tran out_lo when v(SET)=$half rise=1
+let td_hi_ns = (out_hi - cross_hi)*1e9
+let td_lo_ns = (out_lo - cross_lo)*1e9
+echo "td_hi_ns = $&td_hi_ns"
+echo "td_lo_ns = $&td_lo_ns"
 .endc
 .end

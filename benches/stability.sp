@@ -18,15 +18,15 @@ rin VINS VIN 1k
 * V-I loop, probed between FB and the op-amp's inverting input
 * The probe carries no DC, so the operating point is the closed-loop one. Two AC runs,
 * one driving vprobe and one driving iprobe, give the return ratio with both sides loaded.
-xamp VDD 0 VIN SENSE GATE NB PB NCAS opamp
+xamp VDD 0 VIN SENSE GATE NB PB NCAS IBIAS EN opamp
 vprobe SENSE FB dc 0 ac 1
 iprobe 0 SENSE dc 0 ac 0
 xvi VDD 0 GATE FB REFP PCAS EN vi_converter
 
 * current_source load on REFP, two more mirror units and wiring
 vsink SINK 0 {vdd/2}
-xunit1 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xunit2 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xunit1 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xunit2 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 cref REFP 0 50f
 
 .save v(SENSE) v(FB) i(vprobe)

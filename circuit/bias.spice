@@ -22,14 +22,17 @@ xpbd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 p
 xpboff PB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * NCAS, a long NMOS diode at 2.5 uA
-* W/L an eighth of the unit's at a quarter of its current sits NCAS about 0.1 V above NB
+* L of 6 um sets the sink unit's VDS about 0.1 V above its VDSAT at 1.98 V and 0 C,
+* where a 4 um diode left it 42 mV, and still leaves the sink cascode 90 mV at 1.62 V.
 xncp NCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xncd NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xncd NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncoff NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* PCAS, a long LVT PMOS diode at 2.5 uA, about 1 V below VDD
+* PCAS, a long LVT PMOS diode at 2.5 uA, about 0.9 V below VDD
+* W of 2 um splits the 1.62 V headroom between the source unit and its cascode. At 1 um
+* the cascode fell 70 mV out of saturation at the ramp's top at ff, 1.62 V and 70 C.
 xpcn PCAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpcoff PCAS EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * wire estimates

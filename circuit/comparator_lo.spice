@@ -13,9 +13,10 @@ xinp X INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1.2 as=17.4 ad=17.4 ps=1
 xinn D INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=1.2 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
 * mirror load, 36 um2 for offset
-* LVT keeps D low enough for the pair to stay saturated with fast PMOS at 0.54 V.
-xld D D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xlx X D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* LVT, and W/L of 1.5, keep D low enough for the pair to stay saturated at 0.54 V:
+* at fs, 1.62 V and 70 C a W/L of 1 left the pair only 35 mV.
+xld D D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 as=2.175 ad=2.175 ps=15.58 pd=15.58
+xlx X D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 as=2.175 ad=2.175 ps=15.58 pd=15.58
 
 * swing clamp
 * The clamp conducts only while X sits a threshold below D, so X waits near its trip
@@ -23,8 +24,8 @@ xlx X D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=
 xclamp X X D D sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * gain stage, small gate to keep X light
-* LVT like the load so the trip point tracks it, W set for 5 uA at the load's VGS
-xgain Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=1 as=0.319 ad=0.319 ps=2.78 pd=2.78
+* LVT like the load so the trip point tracks it, W/L set for 5 uA at the load's VGS
+xgain Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.65 l=1 as=0.4785 ad=0.4785 ps=3.98 pd=3.98
 xgload Y PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * output inverter

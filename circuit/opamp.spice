@@ -1,5 +1,5 @@
 * Two-stage Miller op-amp
-.subckt opamp VDD VSS INP INN OUT NB PB NCAS
+.subckt opamp VDD VSS INP INN OUT NB PB NCAS IBIAS EN
 
 * input pair tail, half a PB unit
 xtail TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -32,11 +32,22 @@ xpcasa MIRROR PCASL TOPA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58
 xpcasb STAGE1 PCASL TOPB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * second stage, 5 uA
-* The PB-gated header turns the driver off in power-down, where STAGE1 floats and
-* would otherwise fight the pass-gate clamp. It also caps the pull-up at about 20 uA.
+* The PB-gated header turns the driver off in power-down, so that it does not fight the
+* pass-gate clamp. It also caps the pull-up at about 20 uA.
 xhead DRIVE PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdrive OUT STAGE1 DRIVE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xload OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* hold STAGE1 near its operating level in power-down
+* Left floating, STAGE1 rose to VDD and start-up waited 3 us for the first stage to pull it
+* back. A quarter-microamp copy of IBIAS, which stays on in power-down, biases a small replica
+* of the driver, and a switch ties STAGE1 to it while EN is low.
+xenbp ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xenbn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholdd HOLD HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholdm HOLDM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xholds HOLD ENB HOLDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xhold STAGE1 EN HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * Miller capacitor and nulling resistor
 * 3.2 pF sets the loop's unity-gain frequency near 0.7 MHz, and 48 kOhm moves the zero into the left half-plane
@@ -54,4 +65,6 @@ cw_topb TOPB VSS 2f
 cw_pcasl PCASL VSS 2f
 cw_drive DRIVE VSS 2f
 cw_zero ZERO VSS 2f
+cw_hold HOLD VSS 2f
+cw_enb ENB VSS 2f
 .ends opamp

@@ -5,7 +5,7 @@
 xbias VDD VSS IBIAS EN NB PB NCAS PCAS bias
 
 * voltage to current
-xopamp VDD VSS VIN FB GATE NB PB NCAS opamp
+xopamp VDD VSS VIN FB GATE NB PB NCAS IBIAS EN opamp
 xvi VDD VSS GATE FB REFP PCAS EN vi_converter
 
 * thresholds
@@ -16,5 +16,10 @@ xcmplo VDD VSS RAMP VLO PB EN SET comparator_lo
 * ramp
 xsrc VDD VSS REFP NCAS PCAS EN DN DNB RAMP current_source
 xcap RAMP VSS timing_cap
+
+* ramp wiring
+* No block draws the ramp net, which runs to eight MIM units, both comparators, four
+* switches and the clamp, so its wire load is estimated here.
+cw_ramp RAMP VSS 75f
 xlatch VDD VSS SET RESET EN DN DNB OUT latch
 .ends vfc

@@ -16,7 +16,9 @@ xr FB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=423.5
 * The cascode on PCAS sets the unit's VSD equal to that of the current source's units, so
 * the mirror ratio stays flat from 54 nA to 3.3 uA. The unit's gate is the cascode's drain,
 * so REFP sits at VDD - VSG as a plain diode would and the pass device keeps its headroom.
-xref REFM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* W/L of 2 holds VSG under 1 V at sf, 1.62 V and 0 C, where a W/L of 1 left the pass
+* device 40 mV. L stays at 10 um, which sets the mirror's current mismatch.
+xref REFM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xrefcas REFP PCAS REFM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * power-down clamps

@@ -165,12 +165,59 @@ def test_period_jitter_rejects_bad_terms():
         measure.period_jitter(-1e-3, 1e-3, 1.0)
 
 
-def test_current_noise_jitter_of_known_noise():
-    # 1 pA/rtHz over a 4 us period at 3 uA
-    sigma = measure.current_noise_jitter(1e-24, 4e-6, 3e-6)
-    assert sigma == pytest.approx(math.sqrt(1e-24 * 2e-6) / 3e-6)
-    assert sigma == pytest.approx(0.471e-9, rel=1e-2)
-    assert measure.current_noise_jitter(4e-24, 4e-6, 3e-6) == pytest.approx(2 * sigma)
+def white(density, low=10.0, high=1e9, points=20):
+    frequency = np.logspace(math.log10(low), math.log10(high), int(points * math.log10(high / low)) + 1)
+    return frequency, np.full_like(frequency, density)
+
+
+def test_comparator_sigma_of_white_noise_counts_half_over_the_delay():
+    # white noise over a 25 ns decision window has a noise bandwidth of 1/(2*td) = 20 MHz
+    frequency, density = white(10e-9)
+    assert measure.comparator_sigma(frequency, density, 25e-9) == pytest.approx(10e-9 * math.sqrt(20e6), rel=0.02)
+    assert measure.comparator_sigma(frequency, density, 50e-9) == pytest.approx(10e-9 * math.sqrt(10e6), rel=0.02)
+
+
+def test_comparator_sigma_counts_flicker_from_the_lowest_frequency():
+    frequency = np.logspace(1, 9, 161)
+    flicker = 1e-6 / np.sqrt(frequency)
+    from_10_hz = measure.comparator_sigma(frequency, flicker, 25e-9)
+    from_25_khz = measure.comparator_sigma(frequency[frequency >= 25e3], flicker[frequency >= 25e3], 25e-9)
+    assert from_10_hz > 1.2 * from_25_khz
+
+
+def test_current_noise_jitter_of_white_noise_in_both_ramps():
+    # 1 pA/rtHz in both ramps over a 4 us period at 3 uA: sqrt(S*T/2)/I
+    frequency, density = white(1e-12, high=1e8)
+    sigma = measure.current_noise_jitter(frequency, density, density, 4e-6, 3e-6)
+    assert sigma == pytest.approx(math.sqrt(1e-24 * 2e-6) / 3e-6, rel=0.01)
+    assert sigma == pytest.approx(0.471e-9, rel=0.01)
+
+
+def test_current_noise_jitter_counts_each_ramp_once_in_either_order():
+    frequency, quiet = white(1e-12, high=1e8)
+    loud = 2 * quiet
+    expected = math.sqrt((1 + 4) * 1e-24 * 4e-6 / 4) / 3e-6
+    assert measure.current_noise_jitter(frequency, quiet, loud, 4e-6, 3e-6) == pytest.approx(expected, rel=0.01)
+    assert measure.current_noise_jitter(frequency, loud, quiet, 4e-6, 3e-6) == pytest.approx(expected, rel=0.01)
+    charge_only = measure.current_noise_jitter(frequency, quiet, 0 * quiet, 4e-6, 3e-6)
+    assert charge_only == pytest.approx(expected / math.sqrt(5), rel=0.01)
+
+
+def test_noise_weighting_rejects_bad_inputs():
+    frequency, density = white(1e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.comparator_sigma(frequency, density, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.current_noise_jitter(frequency, density, density, 4e-6, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.weighted_power(frequency, density[:-1], 1e-6)
+
+
+@pytest.mark.parametrize("name", ["spectrum_garbled.data", "spectrum_falling.data", "spectrum_negative.data",
+                                  "garbled.dat", "missing.data"])
+def test_read_spectrum_fails_on_bad_files(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_spectrum(CASES / name)
 
 
 @pytest.mark.parametrize("name", ["garbled.dat", "no_header.dat", "time_backwards.dat", "empty.dat", "missing.dat"])
@@ -191,17 +238,45 @@ def test_post_function_prints_the_toggle_frequency(tmp_path, monkeypatch, capsys
     assert float(value) == pytest.approx(125.0, rel=1e-3)
 
 
-def test_post_jitter_from_printed_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text((CASES / "jitter_run.log").read_text() + "i_fs_ua = 3.0\n")
+def write_spectrum(path, name, frequency, density):
+    with open(path, "w") as handle:
+        handle.write(f" frequency {name}\n")
+        np.savetxt(handle, np.column_stack([frequency, density]), fmt="%.10e")
+
+
+def jitter_folder(folder):
+    (folder / "run.log").write_text((CASES / "jitter_run.log").read_text())
+    frequency, density = white(10e-6)
+    write_spectrum(folder / "jitter_noise_hi", "inoise_spectrum", frequency, density)
+    write_spectrum(folder / "jitter_noise_lo", "inoise_spectrum", frequency, 2 * density)
+    frequency, density = white(1e-6, high=1e8)
+    write_spectrum(folder / "jitter_noise_charge", "onoise_spectrum", frequency, density)
+    write_spectrum(folder / "jitter_noise_discharge", "onoise_spectrum", frequency, 2 * density)
+
+
+def test_post_jitter_from_noise_spectra(tmp_path, monkeypatch, capsys):
+    jitter_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["jitter"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    voltage = math.sqrt(2 * 0.3**2 + 4 * 0.4**2) / 0.3
-    current = math.sqrt(1e-24 * 4e-6 / 2) / 3e-6 * 1e9
-    assert float(figures["jitter_voltage_ns"]) == pytest.approx(voltage, rel=1e-4)
-    assert float(figures["jitter_current_ns"]) == pytest.approx(current, rel=1e-4)
-    assert float(figures["period_jitter_ns"]) == pytest.approx(math.hypot(voltage, current), rel=1e-4)
+    sigma_hi = 10e-6 * math.sqrt(1 / (2 * 20e-9))
+    sigma_lo = 20e-6 * math.sqrt(1 / (2 * 25e-9))
+    voltage = math.sqrt(2 * sigma_hi**2 + 4 * sigma_lo**2) / 0.3e6 * 1e9
+    current = math.sqrt((1 + 4) * 1e-24 * 4e-6 / 4) / 3e-6 * 1e9
+    assert float(figures["comparator_sigma_hi_mv"]) == pytest.approx(sigma_hi * 1e3, rel=0.02)
+    assert float(figures["comparator_sigma_lo_mv"]) == pytest.approx(sigma_lo * 1e3, rel=0.02)
+    assert float(figures["jitter_voltage_ns"]) == pytest.approx(voltage, rel=0.02)
+    assert float(figures["jitter_current_ns"]) == pytest.approx(current, rel=0.02)
+    assert float(figures["period_jitter_ns"]) == pytest.approx(math.hypot(voltage, current), rel=0.02)
+
+
+def test_post_jitter_fails_without_a_spectrum(tmp_path, monkeypatch):
+    jitter_folder(tmp_path)
+    (tmp_path / "jitter_noise_discharge").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["jitter"]) == 1
 
 
 def test_post_fails_on_a_missing_waveform(tmp_path, monkeypatch):
@@ -212,15 +287,43 @@ def test_post_fails_on_a_missing_waveform(tmp_path, monkeypatch):
 
 
 def test_read_figures_takes_named_values():
-    names = ["sigma_hi_mv", "sigma_lo_mv", "slope_mv_per_ns"]
+    names = ["td_hi_ns", "td_lo_ns", "slope_mv_per_ns"]
     found = measure.read_figures(CASES / "jitter_run.log", names)
-    assert found == {"sigma_hi_mv": 0.3, "sigma_lo_mv": 0.4, "slope_mv_per_ns": 0.3}
+    assert found == {"td_hi_ns": 20.0, "td_lo_ns": 25.0, "slope_mv_per_ns": 0.3}
 
 
 def test_read_figures_fails_on_missing_or_garbled_values():
     with pytest.raises(measure.MeasurementError):
-        measure.read_figures(CASES / "jitter_run.log", ["sigma_hi_mv", "absent_mv"])
+        measure.read_figures(CASES / "jitter_run.log", ["td_hi_ns", "absent_mv"])
     with pytest.raises(measure.MeasurementError):
         measure.read_figures(CASES / "jitter_garbled.log", ["sigma_hi_mv", "sigma_lo_mv"])
     with pytest.raises(measure.MeasurementError):
         measure.read_figures(CASES / "missing.log", ["sigma_hi_mv"])
+
+
+def test_period_spread_of_alternating_periods():
+    # periods alternate 4.0 and 4.2 us, so the mean is 4.1 us and the spread about 0.1 us
+    edges = np.cumsum(np.tile([4.0e-6, 4.2e-6], 30))
+    time = np.arange(0, edges[-1] + 2e-6, 5e-9)
+    out = np.zeros_like(time)
+    for edge in edges:
+        out[(time >= edge) & (time < edge + 1e-6)] = VDD
+    mean, spread = measure.period_spread(time, out, VDD, skip=0)
+    assert mean == pytest.approx(4.1e-6, rel=1e-3)
+    assert spread == pytest.approx(0.1e-6 * math.sqrt(59 / 58), rel=0.02)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_spread(time[:10000], out[:10000], VDD, skip=0)
+
+
+def test_rising_slope_ignores_the_falling_ramps():
+    # rise at 0.3 mV/ns, fall twice as fast, between 0.6 and 1.2 V
+    rise, fall = 0.6 / 0.3e6, 0.6 / 0.6e6
+    time = np.arange(0, 10 * (rise + fall), 1e-9)
+    phase = time % (rise + fall)
+    ramp = np.where(phase < rise, 0.6 + 0.3e6 * phase, 1.2 - 0.6e6 * (phase - rise))
+    assert measure.rising_slope(time, ramp, 0.75, 1.05) == pytest.approx(0.3e6, rel=1e-3)
+    assert measure.rising_slope(time, 1.8 - ramp, 0.75, 1.05) == pytest.approx(0.6e6, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_slope(time, ramp, 1.05, 0.75)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_slope(time, ramp, 1.3, 1.4)

@@ -10,7 +10,7 @@ class MeasurementError(Exception):
     """A waveform or figure that cannot give a valid measurement."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -19,8 +19,8 @@ def read_wrdata(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasurementError(f"{path}: header does not start with time and a vector")
+    if len(names) < 2 or names[0] != scale:
+        raise MeasurementError(f"{path}: header does not start with {scale} and a vector")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -38,8 +38,22 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite sample")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time goes backwards")
+        raise MeasurementError(f"{path}: {scale} goes backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def read_spectrum(path):
+    """Read a noise density (per root hertz) that wrdata wrote against frequency."""
+    table = read_wrdata(path, scale="frequency")
+    names = [name for name in table if name != "frequency"]
+    if len(names) != 1:
+        raise MeasurementError(f"{path}: expected one density column, found {len(names)}")
+    frequency, density = table["frequency"], table[names[0]]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequencies must rise from above zero")
+    if np.any(density < 0):
+        raise MeasurementError(f"{path}: negative noise density")
+    return frequency, density
 
 
 def read_figures(path, names):
@@ -106,6 +120,31 @@ def toggle_frequency(time, out, q, vdd, skip=1):
     return 2 * (len(q_rising) - 1) / (q_rising[-1] - q_rising[0])
 
 
+def period_spread(time, out, vdd, skip=1, minimum_periods=20):
+    """Mean and sample standard deviation of the periods between OUT's rising edges."""
+    edges = crossings(time, out, vdd / 2, 1)[skip:]
+    if len(edges) < minimum_periods + 1:
+        raise MeasurementError(f"only {max(len(edges) - 1, 0)} periods after skipping {skip}, need {minimum_periods}")
+    periods = np.diff(edges)
+    return float(np.mean(periods)), float(np.std(periods, ddof=1))
+
+
+def rising_slope(time, ramp, low, high):
+    """Mean slope of the ramp's rising segments between two levels inside its window."""
+    if not low < high:
+        raise MeasurementError("the lower level must be below the upper one")
+    starts = crossings(time, ramp, low, 1)
+    stops = crossings(time, ramp, high, 1)
+    slopes = []
+    for start in starts:
+        later = stops[stops > start]
+        if len(later):
+            slopes.append((high - low) / (later[0] - start))
+    if len(slopes) < 2:
+        raise MeasurementError(f"only {len(slopes)} rising segments from {low:.4g} V to {high:.4g} V")
+    return float(np.mean(slopes))
+
+
 def endpoint_nonlinearity(inputs, frequencies):
     """Largest deviation from the line through the end points, in percent of full scale."""
     x = np.asarray(inputs, dtype=float)
@@ -166,12 +205,55 @@ def period_jitter(sigma_high, sigma_low, slope, current_term=0.0):
     return math.hypot(voltage_term, current_term)
 
 
-def current_noise_jitter(density, period, current):
-    """Period error from white current noise (A^2/Hz) integrated over the two ramps of a period.
+def window_weight(frequency, duration):
+    """Power response of a window that sums its input over the given duration.
 
-    The charge error over the period, sqrt(density*period/2), is crossed at the ramp's slope
-    I/C, so the capacitance drops out and the time error is the charge error over I.
+    |W(f)|^2 = (sin(pi*f*T)/(pi*f))^2, which is T^2 at low frequency. Past f*T = 20 the sine
+    squared is replaced by its mean of 1/2, because a sampled grid cannot follow its ripple.
     """
-    if min(density, period, current) <= 0:
-        raise MeasurementError("current-noise inputs must be positive")
-    return math.sqrt(density * period / 2) / current
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.pi * frequency * duration
+    exact = (duration * np.sinc(frequency * duration))**2
+    mean = 0.5 / (np.pi * frequency)**2
+    return np.where(phase < 20 * np.pi, exact, mean)
+
+
+def weighted_power(frequency, density, duration, points_per_decade=400):
+    """Integral of density^2 * |W(f)|^2 over the spectrum, with the density interpolated log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("a spectrum needs matching frequency and density arrays of two or more points")
+    if duration <= 0:
+        raise MeasurementError("window duration must be positive")
+    decades = math.log10(frequency[-1] / frequency[0])
+    grid = np.logspace(math.log10(frequency[0]), math.log10(frequency[-1]), max(2, int(decades * points_per_decade)))
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density**2, 1e-300))))
+    integrand = power * window_weight(grid, duration)
+    return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid)))
+
+
+def comparator_sigma(frequency, density, delay):
+    """Input-referred rms noise of a comparator that decides over its own delay td.
+
+    sigma^2 = integral of e_n(f)^2 * sinc^2(f*td) df, so white noise counts over a noise
+    bandwidth of 1/(2*td) and flicker counts in full down to the spectrum's lowest frequency.
+    """
+    if delay <= 0:
+        raise MeasurementError("comparator delay must be positive")
+    return math.sqrt(weighted_power(frequency, density, delay) / delay**2)
+
+
+def current_noise_jitter(frequency, charge_density, discharge_density, period, current):
+    """Period error from the ramp current's noise (A/rtHz) over the two ramps of a period.
+
+    Each ramp sums its own current's noise over half a period, and the charge error is
+    crossed at the slope I/C, so sigma_T^2 = (Q_charge^2 + Q_discharge^2) / I^2 with
+    Q^2 = integral of i_n(f)^2 * (sin(pi*f*T/2)/(pi*f))^2 df. The two ramps are taken as
+    uncorrelated. White noise of density S in both gives sigma_T^2 = S*T/(2*I^2).
+    """
+    if period <= 0 or current <= 0:
+        raise MeasurementError("period and current must be positive")
+    charge = weighted_power(frequency, charge_density, period / 2)
+    discharge = weighted_power(frequency, discharge_density, period / 2)
+    return math.sqrt(charge + discharge) / current

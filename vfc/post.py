@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 
 
@@ -71,17 +73,54 @@ def startup(folder, vdd):
     emit("first_edge_periods", worst)
 
 
+# the jitter bench's sense CCVS gives 1 V per uA of ramp current
+SENSE_VOLTS_PER_AMP = 1e6
+
+
 def jitter(folder, vdd):
-    names = ["sigma_hi_mv", "sigma_lo_mv", "slope_mv_per_ns", "current_density_a2hz", "period_us", "i_fs_ua"]
+    names = ["td_hi_ns", "td_lo_ns", "slope_mv_per_ns", "period_us", "i_fs_ua"]
     figures = measure.read_figures(folder / "run.log", names)
     slope = figures["slope_mv_per_ns"] * 1e6
-    voltage_term = measure.period_jitter(figures["sigma_hi_mv"] * 1e-3, figures["sigma_lo_mv"] * 1e-3, slope)
-    current_term = measure.current_noise_jitter(figures["current_density_a2hz"], figures["period_us"] * 1e-6,
+    sigma = {}
+    for side in ("hi", "lo"):
+        frequency, density = measure.read_spectrum(folder / f"jitter_noise_{side}")
+        sigma[side] = measure.comparator_sigma(frequency, density, figures[f"td_{side}_ns"] * 1e-9)
+        emit(f"comparator_sigma_{side}_mv", sigma[side] * 1e3)
+    charge_frequency, charge = measure.read_spectrum(folder / "jitter_noise_charge")
+    discharge_frequency, discharge = measure.read_spectrum(folder / "jitter_noise_discharge")
+    if not np.array_equal(charge_frequency, discharge_frequency):
+        raise measure.MeasurementError("charge and discharge spectra have different frequencies")
+    current_term = measure.current_noise_jitter(charge_frequency, charge / SENSE_VOLTS_PER_AMP,
+                                                discharge / SENSE_VOLTS_PER_AMP, figures["period_us"] * 1e-6,
                                                 figures["i_fs_ua"] * 1e-6)
+    voltage_term = measure.period_jitter(sigma["hi"], sigma["lo"], slope)
     emit("jitter_voltage_ns", voltage_term * 1e9)
     emit("jitter_current_ns", current_term * 1e9)
-    emit("period_jitter_ns", measure.period_jitter(figures["sigma_hi_mv"] * 1e-3, figures["sigma_lo_mv"] * 1e-3,
-                                                   slope, current_term) * 1e9)
+    emit("period_jitter_ns", measure.period_jitter(sigma["hi"], sigma["lo"], slope, current_term) * 1e9)
+
+
+def jitter_check(folder, vdd):
+    wave = measure.read_wrdata(folder / "jitter_check.dat")
+    time = wave["time"]
+    settled = time > 20e-6
+    high = float(np.mean(wave["v(vhi)"][settled]))
+    low = float(np.mean(wave["v(vlo)"][settled]))
+    window = high - low
+    slope = measure.rising_slope(time[settled], wave["v(ramp)"][settled], low + window / 4, high - window / 4)
+    sigma = {}
+    for side in ("hi", "lo"):
+        noise = wave[f"noise_{side}"][settled]
+        sigma[side] = float(np.sqrt(np.mean((noise - np.mean(noise))**2)))
+        emit(f"injected_sigma_{side}_mv", sigma[side] * 1e3)
+    edges_after = np.count_nonzero(time <= 20e-6)
+    mean_period, spread = measure.period_spread(time[edges_after:], wave["v(out)"][edges_after:], vdd)
+    predicted = measure.period_jitter(sigma["hi"], sigma["lo"], slope)
+    emit("slope_mv_per_ns", slope * 1e-6)
+    emit("mean_period_us", mean_period * 1e6)
+    emit("measured_jitter_ns", spread * 1e9)
+    emit("predicted_jitter_ns", predicted * 1e9)
+    if predicted > 0:
+        emit("prediction_error_pct", abs(spread / predicted - 1) * 100)
 
 
 def read_ratios(path):
@@ -99,6 +138,7 @@ def read_ratios(path):
 BENCHES = {
     "function": function,
     "jitter": jitter,
+    "jitter_check": jitter_check,
     "fullscale": fullscale,
     "linearity": linearity,
     "ratiometric": ratiometric,

@@ -1,0 +1,181 @@
+"""Crossings table"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .measure import MeasurementError
+
+# the design review's headroom target, not a limit of the specification
+MARGIN_TARGET_MV = 50.0
+
+# columns of the table: bench, figure, heading
+COLUMNS = [
+    ("headroom", "pass_vds_margin_mv", "Pass (mV)"),
+    ("headroom", "opamp_pair_margin_fs_mv", "Opamp pair (mV)"),
+    ("headroom", "opamp_tail_margin_fs_mv", "Opamp tail (mV)"),
+    ("headroom", "opamp_pair_margin_min_mv", "Opamp pair, min (mV)"),
+    ("headroom", "cmphi_pair_margin_mv", "Hi pair (mV)"),
+    ("headroom", "cmphi_tail_margin_mv", "Hi tail (mV)"),
+    ("headroom", "cmplo_pair_margin_mv", "Lo pair (mV)"),
+    ("headroom", "cmplo_tail_margin_mv", "Lo tail (mV)"),
+    ("headroom", "source_unit_margin_mv", "Source unit (mV)"),
+    ("headroom", "source_cascode_margin_mv", "Source cascode (mV)"),
+    ("headroom", "sink_unit_margin_mv", "Sink unit (mV)"),
+    ("headroom", "sink_cascode_margin_mv", "Sink cascode (mV)"),
+    ("stability", "phase_margin_deg", "Phase margin (deg)"),
+    ("comparator", "td_hi_ns", "Hi delay (ns)"),
+    ("comparator", "td_lo_ns", "Lo delay (ns)"),
+    ("current_source", "mismatch_pct", "Mirror error (%)"),
+    ("fullscale", "freq_khz", "Full scale (kHz)"),
+    ("startup", "first_edge_periods", "First edge (periods)"),
+]
+
+LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[A-Za-z0-9_]+): (?P<body>.*)$")
+
+
+def parse_log(text, benches):
+    """Figures by (bench, corner) from the lines that signoff sim printed, and failed runs."""
+    figures = {}
+    failures = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match["bench"] not in benches:
+            continue
+        key = (match["bench"], match["corner"])
+        body = match["body"]
+        if "=" not in body:
+            failures[key] = body.strip()
+            continue
+        values = {}
+        for item in body.split(", "):
+            name, separator, value = item.partition("=")
+            if not separator:
+                raise MeasurementError(f"unparsed item '{item}' in: {line}")
+            try:
+                number = float(value)
+            except ValueError:
+                if ".." in value:
+                    continue
+                raise MeasurementError(f"unparsed value '{value}' in: {line}") from None
+            values[name.strip()] = number
+        figures[key] = values
+    return figures, failures
+
+
+def limits(config):
+    """Limits by (bench, figure) of the rows that hold at every corner without samples."""
+    rows = {}
+    for row in config.get("spec", []):
+        if "samples" in row or "corners" in row or row.get("stretch"):
+            continue
+        bench, _, figure = row["figure"].partition(".")
+        rows[(bench, figure)] = (row.get("min", -math.inf), row.get("max", math.inf), row["name"])
+    return rows
+
+
+def misses(bench, figure, value, rows):
+    """Reasons that a figure misses, from the specification's rows and the headroom target."""
+    reasons = []
+    if (bench, figure) in rows:
+        low, high, name = rows[(bench, figure)]
+        if not low <= value <= high:
+            reasons.append(name)
+    if bench == "headroom" and figure.endswith("margin_mv") and value < MARGIN_TARGET_MV:
+        reasons.append(f"under {MARGIN_TARGET_MV:.0f} mV")
+    return reasons
+
+
+def table(figures, failures, corners, rows):
+    """The table as reStructuredText lines and the list of misses."""
+    header = ["Corner"] + [heading for _, _, heading in COLUMNS]
+    body = []
+    missed = []
+    for corner in corners:
+        cells = [corner]
+        for bench, figure, heading in COLUMNS:
+            key = (bench, corner)
+            if key in failures:
+                cells.append("FAILED")
+                missed.append(f"{corner}: {bench} failed ({failures[key]})")
+            elif key not in figures or figure not in figures[key]:
+                cells.append("not run")
+                missed.append(f"{corner}: {bench}.{figure} not run")
+            else:
+                value = figures[key][figure]
+                reasons = misses(bench, figure, value, rows)
+                cells.append(f"{value:.4g}" + (" MISS" if reasons else ""))
+                if reasons:
+                    missed.append(f"{corner}: {heading} {value:.4g} ({', '.join(reasons)})")
+        body.append(cells)
+    widths = [max(len(row[column]) for row in [header] + body) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    lines.append(rule)
+    return lines, missed
+
+
+def corner_names(config):
+    return [corner["name"] for corner in config.get("corner", [])]
+
+
+def load(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the crossings table from signoff sim output")
+    parser.add_argument("log", type=Path, nargs="?")
+    parser.add_argument("output", type=Path, nargs="?")
+    parser.add_argument("--corners", action="store_true", help="print the corner list for signoff sim and stop")
+    parser.add_argument("--sweep", type=Path, default=Path("sweeps/crossings.toml"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/vfc.limits.toml"))
+    args = parser.parse_args(argv)
+    if args.corners:
+        print(",".join(corner_names(load(args.limits)) + corner_names(load(args.sweep))))
+        return 0
+    if args.log is None or args.output is None:
+        parser.error("a log and an output are needed")
+    try:
+        if not args.log.is_file():
+            raise MeasurementError(f"{args.log}: no such file")
+        text = args.log.read_text()
+        limits_config = load(args.limits)
+        corners = corner_names(limits_config) + corner_names(load(args.sweep))
+        benches = {bench for bench, _, _ in COLUMNS}
+        figures, failures = parse_log(text, benches)
+        if not figures:
+            raise MeasurementError(f"{args.log}: no figures")
+        lines, missed = table(figures, failures, corners, limits(limits_config))
+    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    source = [line for line in text.splitlines() if line.startswith("Not a sign-off.")]
+    out = [
+        ".. Generated by vfc/crossings.py from the output of `make crossings`. Do not edit.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        "Every figure below comes from one run of `make crossings`, which runs `signoff sim` on",
+        "sweeps/crossings.toml for the benches named in the columns. The locked corners come first,",
+        "then the crossings that the specification's ranges allow. MISS marks a figure outside a row",
+        "of the specification, or a headroom margin under the design review's 50 mV target.",
+        "",
+    ]
+    out += [f"Netlists: {line.removeprefix('Not a sign-off. ')}" for line in source] + [""]
+    out += lines + [""]
+    out += ["Misses", "------", ""]
+    out += [f"- {item}" for item in missed] if missed else ["None."]
+    args.output.write_text("\n".join(out) + "\n")
+    print(f"crossings: wrote {args.output}, {len(corners)} corners, {len(missed)} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
