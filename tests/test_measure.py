@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vfc import measure, post
+from vfc import crossings, measure, post
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -327,3 +327,34 @@ def test_rising_slope_ignores_the_falling_ramps():
         measure.rising_slope(time, ramp, 1.05, 0.75)
     with pytest.raises(measure.MeasurementError):
         measure.rising_slope(time, ramp, 1.3, 1.4)
+
+
+CROSSING_ROWS = {("headroom", "pass_vds_margin_mv"): (0, math.inf, "pass_saturation"),
+                 ("stability", "phase_margin_deg"): (45, math.inf, "vi_loop_phase_margin"),
+                 ("fullscale", "freq_khz"): (175, 325, "fullscale_frequency")}
+
+
+def test_crossings_table_marks_every_miss():
+    text = (CASES / "crossings_sim.log").read_text()
+    figures, failures = crossings.parse_log(text, {bench for bench, _, _ in crossings.COLUMNS})
+    assert figures[("headroom", "tt")]["pass_vds_margin_mv"] == pytest.approx(417.5)
+    assert figures[("stability", "slow")]["phase_margin_deg"] == pytest.approx(44.0)
+    assert ("startup", "tt") in failures
+    lines, missed = crossings.table(figures, failures, ["tt", "slow"], CROSSING_ROWS)
+    text = "\n".join(missed)
+    assert "slow: Pass (mV) -5 (pass_saturation, under 50 mV)" in text
+    assert "slow: Lo pair (mV) 40 (under 50 mV)" in text
+    assert "slow: Phase margin (deg) 44 (vi_loop_phase_margin)" in text
+    assert "slow: Full scale (kHz) 326 (fullscale_frequency)" in text
+    assert "tt: startup failed" in text
+    assert not any(item.startswith("tt: Pass") or item.startswith("tt: Full") for item in missed)
+    assert any("MISS" in line and line.startswith("slow") for line in lines)
+
+
+def test_crossings_fails_on_a_garbled_line():
+    with pytest.raises(measure.MeasurementError):
+        crossings.parse_log((CASES / "crossings_garbled.log").read_text(), {"headroom"})
+
+
+def test_crossings_command_fails_without_a_log(tmp_path):
+    assert crossings.main([str(tmp_path / "missing.log"), str(tmp_path / "table.rst")]) == 1
