@@ -18,11 +18,7 @@ xrl2 nl1 nl2 VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
 xrl3 nl2 nsw VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
 
 * enable switch
-* about 70 Ohm at the slow corner, 0.04% of the string, so VLO moves by under 0.3 mV
+* about 70 Ohm at the slow corner, which lifts VLO by about 0.5 mV (0.08%)
 xsw nsw EN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
-* wire estimates
-cw_vhi VHI VSS 10f
-cw_vlo VLO VSS 10f
-cw_nsw nsw VSS 5f
 .ends divider
