@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout crossings jitter-check mismatch-corners clean
+.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -26,7 +26,7 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.tcl
 	@echo "== magic layout/$*.tcl"
 	@mkdir -p build/gds build/layout/$*
-	@rm -f $@
+	@rm -f $@ build/layout/$*/*.mag
 	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 20 build/layout/$*/magic.log; exit 1; }
 
@@ -38,6 +38,11 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# small PNGs of the built layouts for the documents, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+pictures: layout
+	$(KLAYOUT_PYTHON) -m vfc.layout_picture $(LAYOUTS) --out doc
 
 # each block's shortest bench at the locked corners and the crossings, outside CI
 JOBS ?= 6
