@@ -39,12 +39,4 @@ xenbp ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122
 xenbn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xxoff X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xyoff Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-
-* wire estimates
-* The tail estimate includes the pair's own n-well.
-cw_tail TAIL VSS 20f
-cw_d D VSS 5f
-cw_x X VSS 3f
-cw_y Y VSS 3f
-cw_enb ENB VSS 2f
 .ends comparator_lo
