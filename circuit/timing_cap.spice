@@ -1,15 +1,15 @@
 * Timing capacitor
 .subckt timing_cap TOP BOT
 
-* eight MIM units of 25.08 um square, 1.27 pF each at typical
-* 10.19 pF in all, and the ramp carries about 10.45 pF with the comparator inputs and
-* switches, which centres full scale between the slow and fast corners' limits
-xc1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc3 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
-xc8 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=25.08 l=25.08
+* eight MIM units of 24.92 um square, 1.26 pF each at typical
+* With the comparators, the divider drawn and extracted, the ramp's switches and its wire
+* estimate, this centres full scale between the slow and fast corners' limits.
+xc1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc3 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
+xc8 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.92 l=24.92
 .ends timing_cap

@@ -74,3 +74,41 @@ Slow DC sweeps in the jitter bench
    so the bench's 50 uV trip-point sweeps took minutes. The bench now finds each trip point
    with a 1 mV sweep and then a 40 uV sweep across 2.4 mV around it. The transient benches
    are not affected.
+
+Pass device short of headroom at sf, 1.62 V and 0 C
+   With slow PMOS at 0 C the reference unit (w=10 l=10) needed VSG = 0.99 V, so REFP sat at
+   0.628 V over FB's 0.540 V and the pass device kept only 40 mV over VDSAT (headroom bench,
+   crossings). Every REFP mirror unit is now w=20 l=10. L, which sets the current mismatch,
+   is unchanged, and the pass margin at that crossing is 137 mV.
+
+comparator_lo pair near triode at fs, 1.62 V and 70 C
+   The LVT load (w=6 l=6) sat D at 0.679 V with the pair's tail at 0.822 V, so the pair kept
+   35 mV over VDSAT. A load of w=7.5 l=5, with the gain stage widened to w=1.65 to keep its
+   current, lowers D and leaves 84 mV. The delay at full-scale slope rose from 21.4 to
+   23.5 ns at tt on the schematic.
+
+Source cascode out of saturation at the ramp top
+   Once the headroom bench held the ramp at VHI plus 20 mV, the PMOS source's cascode read
+   -70 mV of margin at ff, 1.62 V and 70 C, while its unit kept 209 mV. A PCAS diode of w=2
+   in place of w=1 moves that headroom to the cascode (54 mV there), and a 4 um switch in
+   place of 2 um cuts its drop to under 20 mV. The cost is the source unit at ss, 1.98 V,
+   0 C and low passives, which keeps 32 mV. No split of the 0.52 V left at 1.62 V gives both
+   devices 50 mV at every crossing, because PCAS sits a fixed voltage below VDD while the
+   ramp top moves with VDD and the unit's VDSAT with the signal current.
+
+Sink unit short of headroom at 1.98 V and 0 C
+   At VLO less 20 mV the NMOS sink unit kept 42 mV over VDSAT at ff and ss, 1.98 V, 0 C,
+   with 300 mV spare on its cascode. An NCAS diode of l=6 in place of l=4 raises NCAS, and
+   the unit now keeps 95 mV with the cascode at 90 mV or more.
+
+Opamp first stage floating high in power-down
+   STAGE1 rose to VDD with EN low, so after enable GATE waited about 3 us for the first stage
+   to pull STAGE1 back before it slewed. A switch now ties STAGE1 to a small replica of the
+   driver, biased by a quarter-microamp copy of IBIAS, while EN is low. The first edge came
+   at 2.07, 1.46 and 2.87 nominal periods (tt, slow, fast) and now comes at 1.77, 1.26 and
+   2.52, with 0.3 uA more in power-down.
+
+Jitter-check transient stalled at the enable edge
+   The seeded noise sources stepped every 100 ns from time zero, so a step fell on the
+   enable edge at 1 us and the time step collapsed there. A 37 ns delay on both sources
+   moves their steps off it.

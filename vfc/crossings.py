@@ -31,6 +31,7 @@ COLUMNS = [
     ("comparator", "td_lo_ns", "Lo delay (ns)"),
     ("current_source", "mismatch_pct", "Mirror error (%)"),
     ("fullscale", "freq_khz", "Full scale (kHz)"),
+    ("fullscale", "fb_step_mv", "FB step (mV)"),
     ("startup", "first_edge_periods", "First edge (periods)"),
 ]
 
