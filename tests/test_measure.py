@@ -1,6 +1,8 @@
 """Tests of the bench measurements"""
 
 import math
+import struct
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -358,3 +360,18 @@ def test_crossings_fails_on_a_garbled_line():
 
 def test_crossings_command_fails_without_a_log(tmp_path):
     assert crossings.main([str(tmp_path / "missing.log"), str(tmp_path / "table.rst")]) == 1
+
+
+def test_layout_picture_note_adds_a_text_chunk(tmp_path):
+    from vfc import layout_picture
+    header = struct.pack(">I", 13) + b"IHDR" + bytes(13) + struct.pack(">I", zlib.crc32(b"IHDR" + bytes(13)))
+    end = struct.pack(">I", 0) + b"IEND" + struct.pack(">I", zlib.crc32(b"IEND"))
+    png = tmp_path / "picture.png"
+    png.write_bytes(b"\x89PNG\r\n\x1a\n" + header + end)
+    layout_picture.note(png, "made here")
+    data = png.read_bytes()
+    assert data.index(b"tEXtComment\0made here") == 8 + len(header) + 4
+    assert data.endswith(end)
+    (tmp_path / "other.png").write_text("not a picture")
+    with pytest.raises(ValueError):
+        layout_picture.note(tmp_path / "other.png", "made here")
