@@ -2,9 +2,6 @@
 .include ../circuit/bias.spice
 .include ../circuit/opamp.spice
 .include ../circuit/vi_converter.spice
-.include ../circuit/divider.spice
-.include ../circuit/comparator_hi.spice
-.include ../circuit/comparator_lo.spice
 .include ../circuit/current_source.spice
 
 * supply, bias current and enable
@@ -36,22 +33,9 @@ vramp RAMPS 0 {vramp}
 rramp RAMPS RAMP 1k
 xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
 
-* comparators balanced at their thresholds, INP on the divider tap through 1 kOhm
-xdiv VDD 0 EN VHI VLO divider
-rinphi VHI INPHI 1k
-rinplo VLO INPLO 1k
-xcmphi VDD 0 INPHI VHI NB EN RESET comparator_hi
-xcmplo VDD 0 INPLO VLO PB EN SET comparator_lo
-
 .save v(VIN) v(FB)
 .save @m.xvi.xpass.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xvi.xpass.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xvi.xpass.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xcmphi.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcmphi.xinp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcmphi.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcmphi.xinn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcmphi.xtail1.msky130_fd_pr__nfet_01v8[vds] @m.xcmphi.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-.save @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsrc.xsource_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xsrc.xsource_to_ramp.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -74,13 +58,6 @@ let opamp_tail_margin_fs_mv = margin(@m.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[
 let i_fs_ua = 1e6*@m.xvi.xpass.msky130_fd_pr__nfet_01v8_lvt[id]
 let vin_error_fs_mv = 1000*(v(VIN) - v(FB))
 print pass_vds_margin_mv opamp_pair_margin_fs_mv opamp_tail_margin_fs_mv i_fs_ua vin_error_fs_mv
-
-* comparator pairs and tails at their thresholds
-let cmphi_pair_margin_mv = min(margin(@m.xcmphi.xinp.msky130_fd_pr__nfet_01v8[vds], @m.xcmphi.xinp.msky130_fd_pr__nfet_01v8[vdsat]), margin(@m.xcmphi.xinn.msky130_fd_pr__nfet_01v8[vds], @m.xcmphi.xinn.msky130_fd_pr__nfet_01v8[vdsat]))
-let cmphi_tail_margin_mv = margin(@m.xcmphi.xtail1.msky130_fd_pr__nfet_01v8[vds], @m.xcmphi.xtail1.msky130_fd_pr__nfet_01v8[vdsat])
-let cmplo_pair_margin_mv = min(margin(@m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcmplo.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), margin(@m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcmplo.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let cmplo_tail_margin_mv = margin(@m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcmplo.xtail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print cmphi_pair_margin_mv cmphi_tail_margin_mv cmplo_pair_margin_mv cmplo_tail_margin_mv
 
 * source at the ramp's top, charging
 let source_unit_margin_mv = margin(@m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xsrc.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat])

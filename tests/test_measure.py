@@ -348,7 +348,7 @@ def test_crossings_table_marks_every_miss():
     assert "slow: Lo pair (mV) 40 (under 50 mV)" in text
     assert "slow: Phase margin (deg) 44 (vi_loop_phase_margin)" in text
     assert "slow: Full scale (kHz) 326 (fullscale_frequency)" in text
-    assert "tt: startup failed" in text
+    assert text.count("tt: startup failed") == 1
     assert not any(item.startswith("tt: Pass") or item.startswith("tt: Full") for item in missed)
     assert any("MISS" in line and line.startswith("slow") for line in lines)
 

@@ -18,10 +18,10 @@ COLUMNS = [
     ("headroom", "opamp_pair_margin_fs_mv", "Opamp pair (mV)"),
     ("headroom", "opamp_tail_margin_fs_mv", "Opamp tail (mV)"),
     ("headroom", "opamp_pair_margin_min_mv", "Opamp pair, min (mV)"),
-    ("headroom", "cmphi_pair_margin_mv", "Hi pair (mV)"),
-    ("headroom", "cmphi_tail_margin_mv", "Hi tail (mV)"),
-    ("headroom", "cmplo_pair_margin_mv", "Lo pair (mV)"),
-    ("headroom", "cmplo_tail_margin_mv", "Lo tail (mV)"),
+    ("comparator_headroom", "cmphi_pair_margin_mv", "Hi pair (mV)"),
+    ("comparator_headroom", "cmphi_tail_margin_mv", "Hi tail (mV)"),
+    ("comparator_headroom", "cmplo_pair_margin_mv", "Lo pair (mV)"),
+    ("comparator_headroom", "cmplo_tail_margin_mv", "Lo tail (mV)"),
     ("headroom", "source_unit_margin_mv", "Source unit (mV)"),
     ("headroom", "source_cascode_margin_mv", "Source cascode (mV)"),
     ("headroom", "sink_unit_margin_mv", "Sink unit (mV)"),
@@ -85,23 +85,25 @@ def misses(bench, figure, value, rows):
         low, high, name = rows[(bench, figure)]
         if not low <= value <= high:
             reasons.append(name)
-    if bench == "headroom" and figure.endswith("margin_mv") and value < MARGIN_TARGET_MV:
+    if bench in ("headroom", "comparator_headroom") and figure.endswith("margin_mv") and value < MARGIN_TARGET_MV:
         reasons.append(f"under {MARGIN_TARGET_MV:.0f} mV")
     return reasons
 
 
-def table(figures, failures, corners, rows):
+def table(figures, failures, corners, rows, columns=COLUMNS):
     """The table as reStructuredText lines and the list of misses."""
-    header = ["Corner"] + [heading for _, _, heading in COLUMNS]
+    header = ["Corner"] + [heading for _, _, heading in columns]
     body = []
     missed = []
     for corner in corners:
         cells = [corner]
-        for bench, figure, heading in COLUMNS:
+        for bench, figure, heading in columns:
             key = (bench, corner)
             if key in failures:
                 cells.append("FAILED")
-                missed.append(f"{corner}: {bench} failed ({failures[key]})")
+                note = f"{corner}: {bench} failed ({failures[key]})"
+                if note not in missed:
+                    missed.append(note)
             elif key not in figures or figure not in figures[key]:
                 cells.append("not run")
                 missed.append(f"{corner}: {bench}.{figure} not run")
@@ -152,7 +154,12 @@ def main(argv=None):
         figures, failures = parse_log(text, benches)
         if not figures:
             raise MeasurementError(f"{args.log}: no figures")
-        lines, missed = table(figures, failures, corners, limits(limits_config))
+        rows = limits(limits_config)
+        headroom = [column for column in COLUMNS if column[0] in ("headroom", "comparator_headroom")]
+        performance = [column for column in COLUMNS if column not in headroom]
+        headroom_lines, headroom_missed = table(figures, failures, corners, rows, headroom)
+        performance_lines, performance_missed = table(figures, failures, corners, rows, performance)
+        missed = headroom_missed + [item for item in performance_missed if item not in headroom_missed]
     except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
@@ -170,7 +177,11 @@ def main(argv=None):
         "",
     ]
     out += [f"Netlists: {line.removeprefix('Not a sign-off. ')}" for line in source] + [""]
-    out += lines + [""]
+    out += ["Headroom", "--------", "", "Margins of VDS over VDSAT, from the headroom bench and, for the comparators,",
+            "from the comparator_headroom bench.", ""]
+    out += headroom_lines + [""]
+    out += ["Performance", "-----------", ""]
+    out += performance_lines + [""]
     out += ["Misses", "------", ""]
     out += [f"- {item}" for item in missed] if missed else ["None."]
     args.output.write_text("\n".join(out) + "\n")
