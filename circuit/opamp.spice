@@ -47,7 +47,9 @@ xenbn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=
 xholdd HOLD HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xholdm HOLDM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xholds HOLD ENB HOLDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xhold STAGE1 EN HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* The switch is a standard-threshold PMOS of l=1, because an LVT one leaked 4.4 nA into STAGE1
+* while off at the fast corner and moved the opamp's offset from 0.05 to 0.27 mV.
+xhold STAGE1 EN HOLD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * Miller capacitor and nulling resistor
 * 3.2 pF sets the loop's unity-gain frequency near 0.7 MHz, and 48 kOhm moves the zero into the left half-plane

@@ -112,3 +112,9 @@ Jitter-check transient stalled at the enable edge
    The seeded noise sources stepped every 100 ns from time zero, so a step fell on the
    enable edge at 1 us and the time step collapsed there. A 37 ns delay on both sources
    moves their steps off it.
+
+Opamp offset from the STAGE1 hold switch
+   The first hold switch was an LVT PMOS of l=0.35. While off, with its gate at VDD and the
+   replica node 0.16 V below, it leaked 4.4 nA into STAGE1 at the fast corner, and VIN - FB
+   at VDD/150 rose from 0.05 to 0.27 mV (headroom bench). A standard-threshold PMOS of l=1
+   leaks far less, and the error is 0.053 mV again.

@@ -133,22 +133,17 @@ rect metal2 -9.7 [expr {$inp_y - 0.2}] 5.75 [expr {$inp_y + 0.2}]
 rect metal2 -9.7 [expr {$inn_y - 0.2}] 5.75 [expr {$inn_y + 0.2}]
 set row1_pad [expr {$row1 - 4.07}]
 set row2_pad [expr {$row2 + 4.07}]
-foreach f {1 2 7 8} {
+proc stubs {f row1_y row2_y} {
+    global row1_pad row2_pad
     set x [expr {[finger $f] - 0.3}]
-    rect metal1 [expr {$x - 0.13}] [expr {$inp_y - 0.18}] [expr {$x + 0.13}] $row1_pad
-    via1 $x $inp_y
+    rect metal1 [expr {$x - 0.13}] [expr {$row1_y - 0.18}] [expr {$x + 0.13}] $row1_pad
+    via1 $x $row1_y
     set x [expr {[finger $f] + 0.3}]
-    rect metal1 [expr {$x - 0.13}] $row2_pad [expr {$x + 0.13}] [expr {$inn_y + 0.18}]
-    via1 $x $inn_y
+    rect metal1 [expr {$x - 0.13}] $row2_pad [expr {$x + 0.13}] [expr {$row2_y + 0.18}]
+    via1 $x $row2_y
 }
-foreach f {3 4 5 6} {
-    set x [expr {[finger $f] - 0.3}]
-    rect metal1 [expr {$x - 0.13}] [expr {$inn_y - 0.18}] [expr {$x + 0.13}] $row1_pad
-    via1 $x $inn_y
-    set x [expr {[finger $f] + 0.3}]
-    rect metal1 [expr {$x - 0.13}] $row2_pad [expr {$x + 0.13}] [expr {$inp_y + 0.18}]
-    via1 $x $inp_y
-}
+foreach f {1 2 7 8} { stubs $f $inp_y $inn_y }
+foreach f {3 4 5 6} { stubs $f $inn_y $inp_y }
 
 # tie the dummy gates to their outer TAIL strips
 foreach sign {-1 1} {

@@ -30,6 +30,7 @@ COLUMNS = [
     ("comparator", "td_hi_ns", "Hi delay (ns)"),
     ("comparator", "td_lo_ns", "Lo delay (ns)"),
     ("current_source", "mismatch_pct", "Mirror error (%)"),
+    ("headroom", "vin_error_mv", "V-I error, min (mV)"),
     ("fullscale", "freq_khz", "Full scale (kHz)"),
     ("fullscale", "fb_step_mv", "FB step (mV)"),
     ("startup", "first_edge_periods", "First edge (periods)"),
@@ -155,7 +156,8 @@ def main(argv=None):
         if not figures:
             raise MeasurementError(f"{args.log}: no figures")
         rows = limits(limits_config)
-        headroom = [column for column in COLUMNS if column[0] in ("headroom", "comparator_headroom")]
+        headroom = [column for column in COLUMNS
+                    if column[0] in ("headroom", "comparator_headroom") and column[1].endswith("margin_mv")]
         performance = [column for column in COLUMNS if column not in headroom]
         headroom_lines, headroom_missed = table(figures, failures, corners, rows, headroom)
         performance_lines, performance_missed = table(figures, failures, corners, rows, performance)
