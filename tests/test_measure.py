@@ -349,6 +349,8 @@ def test_crossings_table_marks_every_miss():
     assert "slow: Phase margin (deg) 44 (vi_loop_phase_margin)" in text
     assert "slow: Full scale (kHz) 326 (fullscale_frequency)" in text
     assert text.count("tt: startup failed") == 1
+    _, fast_missed = crossings.table(figures, failures, ["fast"], CROSSING_ROWS)
+    assert "fast: Opamp pair (mV) 45 (under 50 mV)" in "\n".join(fast_missed)
     assert not any(item.startswith("tt: Pass") or item.startswith("tt: Full") for item in missed)
     assert any("MISS" in line and line.startswith("slow") for line in lines)
 

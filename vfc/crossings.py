@@ -86,7 +86,7 @@ def misses(bench, figure, value, rows):
         low, high, name = rows[(bench, figure)]
         if not low <= value <= high:
             reasons.append(name)
-    if bench in ("headroom", "comparator_headroom") and figure.endswith("margin_mv") and value < MARGIN_TARGET_MV:
+    if bench in ("headroom", "comparator_headroom") and "_margin_" in figure and value < MARGIN_TARGET_MV:
         reasons.append(f"under {MARGIN_TARGET_MV:.0f} mV")
     return reasons
 
@@ -157,7 +157,7 @@ def main(argv=None):
             raise MeasurementError(f"{args.log}: no figures")
         rows = limits(limits_config)
         headroom = [column for column in COLUMNS
-                    if column[0] in ("headroom", "comparator_headroom") and column[1].endswith("margin_mv")]
+                    if column[0] in ("headroom", "comparator_headroom") and "_margin_" in column[1]]
         performance = [column for column in COLUMNS if column not in headroom]
         headroom_lines, headroom_missed = table(figures, failures, corners, rows, headroom)
         performance_lines, performance_missed = table(figures, failures, corners, rows, performance)
