@@ -65,3 +65,72 @@ now covers the case.
      - Minor
      - The IBIAS diode stays connected, and only the gate lines of its copies are switched.
      - startup bench prints ibias_off_v with EN low
+
+Review at the first cut
+-----------------------
+
+The landed first cut was reviewed again, run on the schematic at the locked corners and at the
+crossings of the specification's ranges. No row failed. The findings below are its thin places,
+with the fixes that are now in the circuit and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - tt, full scale: the jitter bench held DN low, so the sink path, whose noise density is
+       4.3 times the source's, never entered the estimate. The current noise was taken from
+       25 kHz, leaving out flicker, and the comparator noise was referred over its output
+       pole (about 12 MHz) instead of the bandwidth that its delay sets. The bench printed
+       1.17 ns.
+     - Serious
+     - The ramp current's noise is taken in both DN states, from 10 Hz, and each ramp sums its
+       own state's noise over half a period. Each comparator's input-referred noise is weighted
+       by a window of its measured delay at full-scale slope, a noise bandwidth of 1/(2*td).
+       The estimate is now 1.96 ns at tt with the drawn blocks extracted, and a transient with
+       1 mV of seeded noise on each threshold measured 7.79 ns against 8.61 ns predicted.
+     - unit tests of the weighting (a dropped ramp, a factor of 2 in the window), jitter bench,
+       `make jitter-check`
+   * - DR-10
+     - Fast corner: no block and not the top level put a wire estimate on RAMP, so 0.24 pF of
+       wiring and extraction would have failed fullscale_frequency.
+     - Serious
+     - The top level carries 75 fF on RAMP. R*C was re-centred on the extracted comparators
+       and divider (MIM units of 24.94 um in place of 25.08 um).
+     - fullscale at slow and fast, both margins printed in the README
+   * - DR-11
+     - Slow and fast full scale sat 2.5 and 3.1 mismatch sigma inside their limits.
+     - Serious
+     - Re-centred on the extracted blocks so that both ends sit the same number of sigmas
+       inside the window. With 30 samples the margins are 3.0 sigma at slow (sigma 0.86%) and
+       3.1 sigma at fast (0.73%), and every sample is inside the window. No limit moved.
+     - `make mismatch-corners` (fullscale, 30 samples at slow and fast)
+   * - DR-12
+     - sf, 1.62 V, 0 C, passives low left the pass device 40 mV, and fs, 1.62 V, 70 C left
+       comparator_lo's pair 35 mV. The current source's cascodes and switches had no margin
+       printed at the ramp's extremes.
+     - Serious
+     - The headroom bench holds the ramp at VHI plus and VLO less a 20 mV overshoot and prints
+       the source's and sink's unit and cascode margins and switch drops. REFP mirror units of
+       W/L 2, a comparator_lo load of W/L 1.5, a wider PCAS diode and a longer NCAS diode
+       keep 50 mV on every pair, tail, cascode and the pass device at every crossing but one:
+       the source unit keeps 32 mV at ss, 1.98 V, 0 C, passives low, which stays listed.
+     - headroom bench at the crossings (`make crossings`, doc/crossings.rst)
+   * - DR-13
+     - Fast corner: STAGE1 floated to VDD in power-down, so GATE waited about 3 us after EN
+       before slewing, and the first edge came at 2.87 nominal periods.
+     - Minor
+     - A switch ties STAGE1 to a biased replica of the opamp's driver while EN is low. The
+       first edge now comes at 1.76, 1.26 and 2.51 periods (tt, slow, fast).
+     - startup bench at every corner and at the crossings
+   * - DR-14
+     - The highest full scale over the crossings is ss, 1.98 V, 0 C, passives low, above the
+       locked slow corner, and FB steps by several millivolts at each reversal.
+     - Minor
+     - Both are columns of the crossings table, and the fullscale bench prints FB's step.
+     - `make crossings`, fullscale bench

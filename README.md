@@ -13,8 +13,9 @@ resistor divider. The period is 2*C*(VDD/3)/I, so
 
     f = 3*VIN / (2*R*C*VDD)
 
-R*C is centred near 2.09 us with the ramp's own parasitics, so the typical full scale sits near
-235 kHz and the slow and fast corners stay inside 250 kHz +-30%.
+R*C is centred on the extracted comparators and divider, with the ramp's own wiring, so the
+typical full scale sits near 236 kHz and the slow and fast corners keep equal margins inside
+250 kHz +-30%.
 
 ```
  VIN --[opamp]--> pass NMOS --+-- R 200k --> VSS          (vi_converter)
@@ -41,56 +42,125 @@ R*C is centred near 2.09 us with the ramp's own parasitics, so the typical full 
 | OUT | digital output | 0 or VDD | Rail-to-rail clock, high while the capacitor discharges |
 
 While EN is low the ramp is clamped to VSS, the latch is held in its charge state, OUT is low and
-only the IBIAS diode draws current. The first rising edge of OUT comes within three nominal periods
-of EN rising, because the V-I loop settles before the ramp reaches 2*VDD/3.
+only the IBIAS diode and a quarter-microamp hold bias in the opamp draw current. The first rising
+edge of OUT comes within three nominal periods of EN rising, because the V-I loop settles before
+the ramp reaches 2*VDD/3.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/vfc.toml` on 2026-12-23, on the
-schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure
-is from an extracted layout, and the errors-and-noise model does not exist yet. The bench named in
-each row is the deck in `benches/` that made the figure.
+comparator_hi, comparator_lo and the divider are drawn in Magic and extracted. The other blocks
+(bias, opamp, V-I converter, current source, latch and timing capacitor) are simulated from their
+schematics with junction areas and estimated wire loads, and the ramp net carries a 75 fF wire
+estimate in the top level. The sign-off tool labels a run "schematic" while any block of it lacks
+a layout, so the extracted column below is the converter with its three drawn blocks extracted.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 118.9 kHz | | | function |
-| function, VIN/VDD = 1/6 | 75 to 175 kHz | 118.9 kHz | 161.2 kHz | 90.0 kHz | function |
-| nonlinearity, endpoint fit | at most 1% | 0.44% | 0.69% | 0.22% | linearity |
-| nonlinearity_stretch | at most 0.3% (stretch) | 0.44% | 0.69% | 0.22% | linearity |
-| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.029% | 0.073% | 0.015% | ratiometric |
-| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz | 235.7 kHz | 317.8 kHz | 179.0 kHz | fullscale |
-| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.81% | | | fullscale |
-| period_jitter, estimated from .noise | at most 4 ns | 1.17 ns | | | jitter |
-| first_edge, worst of full scale and VDD/150 | at most 5 periods | 2.07 | 1.46 | 2.87 | startup |
-| supply_current, full scale | at most 170 uA | 81.8 uA | | | supply |
-| pass_saturation, VDS - VDSAT | at least 0 mV | 313 mV | 83 mV | 557 mV | headroom |
-| vi_loop_phase_margin | at least 45 deg | 71.1 deg | 67.0 deg | 74.6 deg | stability |
-| model_agreement | at most 2% | not built | | | |
+The extracted figures come from `signoff run signoff/vfc.toml` on 2026-12-23 (the run that
+`make test` makes). The schematic figures come from `signoff sim signoff/vfc.toml function
+linearity ratiometric supply fullscale jitter startup --schematic` on the same day, in which the
+drawn blocks' schematics carry no wire estimates, because extraction now brings their wiring.
+Headroom and stability involve no drawn block, so one run gives both columns.
+
+| Row | Limit | tt, schematic / extracted | slow, schematic / extracted | fast, schematic / extracted |
+|---|---|---|---|---|
+| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 119.4 / 118.9 kHz | | |
+| function, VIN/VDD = 1/6 | 75 to 175 kHz | 119.4 / 118.9 kHz | 161.8 / 160.9 kHz | 90.4 / 90.0 kHz |
+| nonlinearity, endpoint fit | at most 1% | 0.41 / 0.48% | 0.66 / 0.75% | 0.16 / 0.26% |
+| nonlinearity_stretch | at most 0.3% (stretch) | 0.41 / 0.48% | 0.66 / 0.75% | 0.16 / 0.26% |
+| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.034 / 0.035% | 0.075 / 0.078% | 0.014 / 0.009% |
+| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz | 236.8 / 235.3 kHz | 319.2 / 316.8 kHz | 179.9 / 179.0 kHz |
+| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.73 / 0.80% | | |
+| period_jitter, estimated from .noise | at most 4 ns | 2.14 / 1.96 ns | | |
+| first_edge, worst of full scale and VDD/150 | at most 5 periods | 1.76 / 1.76 | 1.26 / 1.26 | 2.50 / 2.51 |
+| supply_current, full scale | at most 170 uA | 81.8 / 81.9 uA | | |
+| pass_saturation, VDS - VDSAT | at least 0 mV | 417 mV | 181 mV | 672 mV |
+| vi_loop_phase_margin | at least 45 deg | 71.1 deg | 66.5 deg | 74.7 deg |
+| model_agreement | at most 2% | not built | | |
 
 The corners are those of the specification's sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 res and cap low) and fast (ff, 1.98 V, 70 C, res and cap high). Rows that the specification sets at
-the typical corner alone were run there alone. The period jitter is an estimate, because ngspice
-devices make no noise in a transient. It integrates each comparator's output noise with the real
-divider on its threshold input from 10 Hz to 1 GHz, refers it to the input, and takes the ramp
-current's noise from 25 kHz to 2.5 MHz. The estimate is sqrt(2*sigma_H^2 + 4*sigma_L^2)/slope with the
-current term added in quadrature.
+the typical corner alone were run there alone. The same run's startup bench reads 10.3 uA of
+supply current with EN low at tt, 10.2 uA at slow and 11.8 uA at fast, where leakage adds to the
+IBIAS diode's 10 uA.
 
-The headroom bench also prints the margin VDS - VDSAT of every pair and tail at its operating
-point, from `signoff sim signoff/vfc.toml headroom` at each corner on the schematic. The opamp's are
-taken at full scale and at VDD/150, the comparators' at their thresholds. VIN - FB at VDD/150, the
-V-I error at the smallest input, is 0.049, 0.060 and 0.065 mV.
+### Full-scale margins
 
-| Margin (mV) | tt | slow | fast |
-|---|---|---|---|
-| opamp pair, full scale / VDD/150 | 893 / 397 | 950 / 509 | 800 / 250 |
-| opamp tail, full scale / VDD/150 | 280 / 775 | 117 / 555 | 459 / 1009 |
-| comparator_hi pair / tail | 337 / 313 | 205 / 199 | 469 / 428 |
-| comparator_lo pair / tail | 343 / 431 | 408 / 218 | 252 / 663 |
+Full scale was re-centred on the extracted blocks by sizing the eight MIM units at 24.94 um, so
+that the slow and fast corners sit the same number of mismatch sigmas inside the window.
+Extracted, the slow corner's 316.8 kHz is 2.52% under 325 kHz and the fast corner's
+179.0 kHz is 2.29% over 175 kHz. `make mismatch-corners` runs fullscale with 30 mismatch
+samples at the slow and fast corners (fixed seeds, drawn blocks extracted, 2026-12-23):
 
-The whole run also printed, among the startup bench's figures, 10.0 uA of supply current with EN low at tt
-and slow, and 11.5 uA at fast, where leakage adds 1.5 uA to the IBIAS diode's 10 uA.
+| Corner | Nominal | 30 samples | Sigma | Margin to the limit |
+|---|---|---|---|---|
+| slow | 316.8 kHz | 310.5 to 322.5 kHz | 2.74 kHz (0.86%) | 8.2 kHz under 325 kHz, 3.0 sigma |
+| fast | 179.0 kHz | 176.0 to 181.6 kHz | 1.31 kHz (0.73%) | 4.0 kHz over 175 kHz, 3.1 sigma |
 
-Open items, with their reasons, stand in `signoff/pending`, which CI prints.
+Every sample of both corners is inside the window. Centred in percent instead (2.37% and 2.44%),
+the slow corner kept only 2.8 sigma, because its spread is the wider.
+
+### Drawn blocks
+
+Each drawn block has a configuration of its own, `signoff/NAME.toml`, with zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the block alone. The
+comparators' delay is timed from the threshold crossing to the output at the full-scale slope of
+0.3 mV/ns, with the divider's 40 kOhm on the threshold input and the latch's NOR input as the
+load. Its 30 ns limit is the loop's delay budget at the slow corner. The figures come from
+`signoff run signoff/NAME.toml` (extracted) and `signoff sim signoff/NAME.toml NAME --schematic`
+on 2026-12-23.
+
+| Block | Row | Limit | tt, schematic / extracted | slow | fast | Area | Wiring |
+|---|---|---|---|---|---|---|---|
+| comparator_hi | comparator_hi_delay | at most 30 ns | 14.7 / 20.0 ns | 16.9 / 22.2 ns | 9.4 / 14.3 ns | 714 um2 | 85 fF |
+| comparator_lo | comparator_lo_delay | at most 30 ns | 21.8 / 24.2 ns | 25.2 / 27.7 ns | 16.2 / 18.8 ns | 1202 um2 | 138 fF |
+| divider | divider_tap_error | at most 0.25% | 0.070 / 0.071% | 0.094 / 0.097% | 0.063 / 0.057% | 927 um2 | 18 fF |
+
+comparator_hi's NMOS pair is one row of eight 4 um fingers (INN, INP, INP, INN, INN, INP, INP, INN)
+with a dummy at each end, over an interdigitated LVT mirror load. comparator_lo's LVT PMOS pair sits
+in its own n-well on TAIL, as two cross-coupled rows of eight 7.5 um fingers with dummies. The
+divider's nine units stand in one row with a dummy at each end, placed so that each segment's
+centroid falls on the row's centre, with the enable switch beside it. The pictures are drawn by
+`make pictures` from the built GDS.
+
+| comparator_hi | comparator_lo | divider |
+|---|---|---|
+| ![comparator_hi](doc/layout_comparator_hi.png) | ![comparator_lo](doc/layout_comparator_lo.png) | ![divider](doc/layout_divider.png) |
+
+### Crossings
+
+`make crossings` runs the headroom, stability, comparator, current-source, fullscale and startup
+benches at the locked corners and at the crossings that the specification's ranges allow (ss and
+ff at each supply and temperature extreme against the passives, sf and fs at 1.62 V, and tt with
+each passive extreme), and writes the generated table doc/crossings.rst. Every row that those
+benches carry is met at every crossing. The highest full scale is 317.6 kHz at ss, 1.98 V, 0 C,
+passives low, and the lowest phase margin is 58.4 degrees at fs, 1.62 V, 70 C. Every pair, tail,
+cascode and the pass device keeps at least 50 mV over VDSAT except one, which stays in
+`signoff/pending`: the current source's PMOS unit keeps 32 mV at the ramp's top at ss, 1.98 V,
+0 C, passives low. The comparators' margins there are read from the schematic, because extracted
+devices lose their names.
+
+### Period jitter
+
+ngspice devices make no noise in a transient, so the period jitter is an estimate from .noise. The
+jitter bench refers each comparator's noise to its input and weights it by a window as long as its
+delay at full-scale slope (a noise bandwidth of 1/(2*td)). It takes the ramp current's noise from
+10 Hz in both DN states and sums each state's noise over its own half period. The estimate is
+sqrt(2*sigma_H^2 + 4*sigma_L^2)/slope, with the current term added in quadrature. The two ramps'
+current noise is taken as uncorrelated, which the estimate cannot check.
+
+`make jitter-check` runs the converter with seeded Gaussian noise in series with each divider tap
+(trrandom, 1 mV rms held for 100 ns) and compares the measured period spread with the estimator's
+formula at the measured slope:
+
+| Injected rms, VHI / VLO | Slope | Measured period spread | Predicted | Error |
+|---|---|---|---|---|
+| 0 / 0 mV | 0.289 mV/ns | 0.008 ns | 0 ns | numerical floor |
+| 1.01 / 1.01 mV | 0.289 mV/ns | 7.79 ns | 8.61 ns | 9.5% |
+
+The estimate reads 9.5% high, inside the 20% that the design review asks of it. The run covers
+120 periods at full scale, tt, with the drawn blocks extracted (`make jitter-check`
+on 2026-12-23). The check covers the estimate's threshold terms and their weighting. It does not
+cover the noise bandwidth of the comparators or the current term, which the estimate takes from
+.noise alone.
 
 ## Getting started
 
@@ -99,20 +169,34 @@ You need these on the machine:
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench |
-| SKY130 kit (sky130A under `$PDK_ROOT`) | device models and the standard cells the benches load |
-| `signoff` | the project's sign-off command, which runs the benches at each corner and judges every row |
+| SKY130 kit (sky130A under `$PDK_ROOT`) | device models, Magic's device generators and the standard cells the benches load |
+| Magic 8.3 | draws the comparators and the divider from `layout/` in batch, and extracts them |
+| Netgen and KLayout | LVS and DRC inside the sign-off |
+| `signoff` | the project's sign-off command, which draws nothing itself: it checks the layouts, runs the benches at each corner and judges every row |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and their tests (`requirements.txt`) |
 
-Two commands do all the work:
+Two commands do the work:
 
     make sim     # the converter at the typical corner: VIN/VDD = 1/6 and full scale
-    make test    # the measurement tests, then signoff run on every configuration in signoff/
+    make test    # the layouts, the measurement tests, then signoff run on every configuration in signoff/
 
-`make test` is what CI runs, through `.ci/run`, which also builds the Python environment in
-`build/venv` and prints `signoff/pending`. A whole run takes about 3 minutes on 8 cores.
+`make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
+environment in `build/venv` and prints `signoff/pending`. A whole run takes about 10 minutes on
+8 cores.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, and `make test` passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
+The converter's configuration ends `SIGNOFF OPEN` until the model is built.
+
+These make targets run outside CI and record their results:
+
+| Target | Runs | Result |
+|---|---|---|
+| `make layout` | each `layout/NAME.tcl` in batch Magic | `build/gds/NAME.gds` |
+| `make pictures` | KLayout on the built GDS | `doc/layout_NAME.png` |
+| `make crossings` | the block benches at the locked corners and the crossings | `doc/crossings.rst` |
+| `make mismatch-corners` | fullscale with 30 mismatch samples at slow and fast | `build/mismatch-corners.log`, quoted above |
+| `make jitter-check` | the converter with seeded threshold noise | `build/jitter-check.log`, quoted above |
 
 While you work on one bench, run it alone at one corner:
 
@@ -122,14 +206,18 @@ While you work on one bench, run it alone at one corner:
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one SPICE subcircuit a block, and the top level `vfc.spice` that only connects them |
-| `benches/` | ngspice decks, one a row family, plus the block benches `comparator.sp` and `current_source.sp` |
+| `circuit/` | one SPICE subcircuit a block, and the top level `vfc.spice` that connects them and carries the ramp's wire estimate |
+| `layout/` | one Magic Tcl script a drawn block |
+| `benches/` | ngspice decks, one a row family, plus the block benches |
 | `benches/fixture.spice` | the converter with its bench drive: VIN through 1 kOhm, EN from a kit inverter, IBIAS from 10 uA at VDD, OUT clocking a toggle flip-flop and 20 fF |
-| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`) |
+| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`), the crossings table and the layout pictures |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs they read, and `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations that only make targets run (crossings, jitter check) |
+| `doc/` | the design review table, the design failures, the crossings table and the layout pictures |
 
-The planted fault `tests/faults/divider_half_segment.patch` draws the divider's middle segment at
-half its length. The sign-off run applies it to a copy and checks that function_typical fails. This
-IP has no synthesised logic, so no logic fault applies.
+Two faults are planted. `tests/faults/source_unit_narrow.patch` leaves the current source's PMOS
+unit at half the width of the other REFP mirror units, and the converter's sign-off checks that
+function_typical fails. `tests/faults/divider_short_unit.patch` draws one unit of the divider's
+upper segment 30 um long in place of 41.35 um, and the divider's sign-off checks that both LVS and
+divider_tap_error fail. This IP has no synthesised logic, so no logic fault applies.
