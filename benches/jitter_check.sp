@@ -12,6 +12,7 @@ Converter period jitter with seeded threshold noise
 * The converter is built here from its blocks, as in the top level, so that a seeded noise
 * source can sit in series with each divider tap, behind the divider's own 40 kOhm.
 * Devices are silent in transient, so the period jitter comes from these sources alone.
+* Their 37 ns delay keeps their steps off the enable edge, which stalled the time step.
 .param sigma=1m hold=100n
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
@@ -26,8 +27,8 @@ xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
 xvi VDD 0 GATE FB REFP PCAS EN vi_converter
 xdiv VDD 0 EN VHI VLO divider
-vnoisehi VHI VHINOISY trrandom(2 {hold} 0 {sigma} 0)
-vnoiselo VLO VLONOISY trrandom(2 {hold} 0 {sigma} 0)
+vnoisehi VHI VHINOISY trrandom(2 {hold} 37n {sigma} 0)
+vnoiselo VLO VLONOISY trrandom(2 {hold} 37n {sigma} 0)
 xcmphi VDD 0 RAMP VHINOISY NB EN RESET comparator_hi
 xcmplo VDD 0 RAMP VLONOISY PB EN SET comparator_lo
 xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
