@@ -181,7 +181,7 @@ Two commands do the work:
     make test    # the layouts, the measurement tests, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
-environment in `build/venv` and prints `signoff/pending`. A whole run takes about 10 minutes on
+environment in `build/venv` and prints `signoff/pending`. A whole run takes about 4 minutes on
 8 cores.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
