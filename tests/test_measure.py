@@ -377,3 +377,15 @@ def test_layout_picture_note_adds_a_text_chunk(tmp_path):
     (tmp_path / "other.png").write_text("not a picture")
     with pytest.raises(ValueError):
         layout_picture.note(tmp_path / "other.png", "made here")
+
+
+def test_time_rms_weights_each_sample_by_its_span():
+    # a held +-1 mV staircase sampled densely near its steps and sparsely between them
+    time = np.concatenate([np.linspace(0, 1e-6, 5), np.linspace(1e-6 + 1e-12, 1.01e-6, 200),
+                           np.linspace(1.02e-6, 2e-6, 5)])
+    signal = np.where(time <= 1e-6, 1e-3, -1e-3)
+    assert measure.time_rms(time, signal) == pytest.approx(1e-3, rel=0.02)
+    assert measure.time_rms(time, signal + 0.5) == pytest.approx(1e-3, rel=0.02)
+    assert np.sqrt(np.mean((signal - np.mean(signal))**2)) < 0.8e-3
+    with pytest.raises(measure.MeasurementError):
+        measure.time_rms(time[:1], signal[:1])

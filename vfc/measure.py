@@ -129,6 +129,19 @@ def period_spread(time, out, vdd, skip=1, minimum_periods=20):
     return float(np.mean(periods)), float(np.std(periods, ddof=1))
 
 
+def time_rms(time, signal):
+    """Rms about the mean of a signal sampled at uneven times, each sample weighted by its span."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2 or time[-1] <= time[0]:
+        raise MeasurementError("rms needs matching time and signal arrays over a positive span")
+    spans = np.diff(time)
+    middle = (signal[1:] + signal[:-1]) / 2
+    mean = np.sum(middle * spans) / np.sum(spans)
+    square = ((signal[1:] - mean)**2 + (signal[:-1] - mean)**2) / 2
+    return float(math.sqrt(np.sum(square * spans) / np.sum(spans)))
+
+
 def rising_slope(time, ramp, low, high):
     """Mean slope of the ramp's rising segments between two levels inside its window."""
     if not low < high:

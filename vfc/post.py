@@ -109,11 +109,9 @@ def jitter_check(folder, vdd):
     slope = measure.rising_slope(time[settled], wave["v(ramp)"][settled], low + window / 4, high - window / 4)
     sigma = {}
     for side in ("hi", "lo"):
-        noise = wave[f"noise_{side}"][settled]
-        sigma[side] = float(np.sqrt(np.mean((noise - np.mean(noise))**2)))
+        sigma[side] = measure.time_rms(time[settled], wave[f"noise_{side}"][settled])
         emit(f"injected_sigma_{side}_mv", sigma[side] * 1e3)
-    edges_after = np.count_nonzero(time <= 20e-6)
-    mean_period, spread = measure.period_spread(time[edges_after:], wave["v(out)"][edges_after:], vdd)
+    mean_period, spread = measure.period_spread(time[settled], wave["v(out)"][settled], vdd)
     predicted = measure.period_jitter(sigma["hi"], sigma["lo"], slope)
     emit("slope_mv_per_ns", slope * 1e-6)
     emit("mean_period_us", mean_period * 1e6)
