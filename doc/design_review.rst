@@ -93,7 +93,7 @@ with the fixes that are now in the circuit and benches.
        own state's noise over half a period. Each comparator's input-referred noise is weighted
        by a window of its measured delay at full-scale slope, a noise bandwidth of 1/(2*td).
        The estimate is now 1.96 ns at tt with the drawn blocks extracted, and a transient with
-       1 mV of seeded noise on each threshold measured 7.79 ns against 8.61 ns predicted.
+       1 mV of seeded noise on each threshold measured 7.79 ns against 8.46 ns predicted.
      - unit tests of the weighting (a dropped ramp, a factor of 2 in the window), jitter bench,
        `make jitter-check`
    * - DR-10
