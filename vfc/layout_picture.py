@@ -35,7 +35,6 @@ def draw(gds, png, width, layer_properties):
     box = view.box()
     height = max(120, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(str(png), width, min(height, 2 * width))
-    return height
 
 
 def main(argv=None):
