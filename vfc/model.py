@@ -1,0 +1,195 @@
+"""Errors-and-noise model of the converter"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .measure import MeasurementError, endpoint_nonlinearity, period_jitter, ratiometric_error
+
+# ramp levels of the current tables, as fractions of VDD
+LEVELS = (1 / 3, 1 / 2, 2 / 3)
+
+# the specification's five linearity inputs, and the model's curve
+LINEARITY_RATIOS = tuple(np.linspace(1 / 150, 1 / 3, 5))
+CURVE_POINTS = 101
+FULL_SCALE = 1 / 3
+
+
+@dataclass(frozen=True)
+class Table:
+    """A measured figure against one variable, linear between points and flat past the ends."""
+
+    x: tuple
+    y: tuple
+    log: bool = False
+
+    def __post_init__(self):
+        x = np.asarray(self.x, dtype=float)
+        y = np.asarray(self.y, dtype=float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 1:
+            raise MeasurementError("a table needs matching one-dimensional points")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+            raise MeasurementError("a table holds a non-finite point")
+        if np.any(np.diff(x) <= 0):
+            raise MeasurementError("a table's points must rise strictly")
+        if self.log and x[0] <= 0:
+            raise MeasurementError("a logarithmic table needs positive points")
+
+    def __call__(self, value):
+        x = np.asarray(self.x, dtype=float)
+        y = np.asarray(self.y, dtype=float)
+        if self.log:
+            return np.interp(np.log(value), np.log(x), y)
+        return np.interp(value, x, y)
+
+
+def constant(value):
+    """A table that gives one value everywhere."""
+    return Table((1.0,), (float(value),))
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Block figures at one corner, each from its own simulation."""
+
+    vdd: float
+    resistance: float
+    vi_error: Table
+    source_ratio: tuple
+    sink_ratio: tuple
+    capacitance: float
+    tap_high: float
+    tap_low: float
+    offset_high: float
+    offset_low: float
+    comparator_delay_high: Table
+    comparator_delay_low: Table
+    reversal_top: Table
+    reversal_bottom: Table
+
+    def __post_init__(self):
+        for name in ("vdd", "resistance", "capacitance"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise MeasurementError(f"{name} must be positive, got {value}")
+        if not 0 < self.tap_low < self.tap_high < 1:
+            raise MeasurementError(f"taps must satisfy 0 < low < high < 1, got {self.tap_low}, {self.tap_high}")
+        if len(self.source_ratio) != len(LEVELS) or len(self.sink_ratio) != len(LEVELS):
+            raise MeasurementError(f"mirror ratios need one table at each of {len(LEVELS)} ramp levels")
+
+
+def ideal(resistance, capacitance, vdd=1.8):
+    """Parameters of the textbook loop: exact taps, no offset, delay or mirror error."""
+    zero = constant(0.0)
+    unity = tuple(constant(1.0) for _ in LEVELS)
+    return Parameters(vdd, resistance, zero, unity, unity, capacitance, 2 / 3, 1 / 3, 0.0, 0.0,
+                      zero, zero, zero, zero)
+
+
+def reference_current(parameters, vin):
+    """I_ref = (VIN - e(VIN)) / R, with e the V-I converter's error (opamp offset and loop gain)."""
+    current = (vin - parameters.vi_error(vin)) / parameters.resistance
+    if np.any(current <= 0):
+        raise MeasurementError(f"no reference current at VIN = {vin} V")
+    return current
+
+
+def ramp_currents(parameters, vin):
+    """I_charge and I_discharge at each ramp level: k(I_ref) * I_ref for the source and the sink."""
+    reference = reference_current(parameters, vin)
+    charge = np.array([ratio(reference) * reference for ratio in parameters.source_ratio])
+    discharge = np.array([ratio(reference) * reference for ratio in parameters.sink_ratio])
+    return charge, discharge
+
+
+def thresholds(parameters, vdd):
+    """V_high = tap_high*VDD + Vos_high and V_low = tap_low*VDD - Vos_low, where each comparator trips."""
+    return parameters.tap_high * vdd + parameters.offset_high, parameters.tap_low * vdd - parameters.offset_low
+
+
+def current_at(level_voltages, currents, voltage):
+    """The ramp current at one ramp voltage, from the quadratic through the three levels."""
+    return np.polyval(np.polyfit(level_voltages, currents, len(level_voltages) - 1), voltage)
+
+
+def ramp_time(capacitance, low, high, level_voltages, currents, points=64):
+    """t = C * integral of dV / I(V) from the lower to the upper threshold."""
+    voltage = np.linspace(low, high, points)
+    current = current_at(level_voltages, currents, voltage)
+    if np.any(current <= 0):
+        raise MeasurementError("the ramp current reaches zero inside the window")
+    return capacitance * np.trapezoid(1 / current, voltage)
+
+
+def turn_time(delay, current_in, current_out):
+    """A reversal late by td overshoots by I_in*td/C and takes I_in*td/I_out to return: td*(1 + I_in/I_out)."""
+    return delay * (1 + current_in / current_out)
+
+
+def loop_delays(parameters, charge_high, discharge_low):
+    """td at each threshold: the comparator's delay at its ramp slope, then the latch and switches' reversal."""
+    rising = charge_high / parameters.capacitance
+    falling = discharge_low / parameters.capacitance
+    high = parameters.comparator_delay_high(rising) + parameters.reversal_top(charge_high)
+    low = parameters.comparator_delay_low(falling) + parameters.reversal_bottom(discharge_low)
+    return high, low
+
+
+def period(parameters, vin, vdd=None):
+    """T = C*int dV/I_charge + C*int dV/I_discharge + td_high*(1 + Ic/Id) + td_low*(1 + Id/Ic)."""
+    vdd = parameters.vdd if vdd is None else vdd
+    levels = np.array(LEVELS) * vdd
+    charge, discharge = ramp_currents(parameters, vin)
+    high, low = thresholds(parameters, vdd)
+    if not low < high:
+        raise MeasurementError("the thresholds cross")
+    charge_high, discharge_high = current_at(levels, charge, high), current_at(levels, discharge, high)
+    charge_low, discharge_low = current_at(levels, charge, low), current_at(levels, discharge, low)
+    delay_high, delay_low = loop_delays(parameters, charge_high, discharge_low)
+    ramps = ramp_time(parameters.capacitance, low, high, levels, charge) + \
+        ramp_time(parameters.capacitance, low, high, levels, discharge)
+    turns = turn_time(delay_high, charge_high, discharge_high) + turn_time(delay_low, discharge_low, charge_low)
+    return ramps + turns
+
+
+def frequency(parameters, ratio, vdd=None):
+    """f = 1/T at VIN = ratio*VDD."""
+    vdd = parameters.vdd if vdd is None else vdd
+    return 1 / period(parameters, ratio * vdd, vdd)
+
+
+def curve(parameters, points=CURVE_POINTS):
+    """Input ratios from VDD/150 to VDD/3 and the model's frequency at each."""
+    ratios = np.linspace(1 / 150, FULL_SCALE, points)
+    return ratios, np.array([frequency(parameters, ratio) for ratio in ratios])
+
+
+def endpoint_error(ratios, frequencies):
+    """Deviation from the line through the end points, in percent of full scale, signed."""
+    ratios = np.asarray(ratios, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    line = frequencies[0] + (frequencies[-1] - frequencies[0]) * (ratios - ratios[0]) / (ratios[-1] - ratios[0])
+    return 100 * (frequencies - line) / frequencies[-1]
+
+
+def nonlinearity(parameters, ratios):
+    """Endpoint-fit nonlinearity over the given inputs, in percent of full scale."""
+    return endpoint_nonlinearity(ratios, [frequency(parameters, ratio) for ratio in ratios])
+
+
+def ratiometric(parameters, ratio=0.25, supplies=(1.62, 1.8, 1.98)):
+    """Deviation of f*VDD/VIN from its value at 1.8 V, holding the delays and offsets in volts."""
+    gains = {vdd: frequency(parameters, ratio, vdd) / ratio for vdd in supplies}
+    return ratiometric_error(gains)
+
+
+def jitter(sigma_high, sigma_low, slope, current_term):
+    """sigma_T = sqrt(2*sigma_high^2 + 4*sigma_low^2)/slope, with the current noise in quadrature."""
+    return period_jitter(sigma_high, sigma_low, slope, current_term)
+
+
+def agreement(predicted, measured):
+    """|f_model / f_transistor - 1|, in percent."""
+    if not (np.isfinite(predicted) and np.isfinite(measured)) or predicted <= 0 or measured <= 0:
+        raise MeasurementError(f"frequencies must be positive, got {predicted} and {measured}")
+    return 100 * abs(predicted / measured - 1)
