@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners clean
+.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners model-sweep clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -68,6 +68,15 @@ mismatch-corners:
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner slow,fast --samples 30 -j $(JOBS) \
 	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
+
+# the model's 101-point curve and its agreement at the locked corners and the crossings, outside CI
+model-sweep:
+	@mkdir -p build
+	corners=$$($(PYTHON) -m vfc.crossings --corners); \
+	$(SIGNOFF) sim sweeps/crossings.toml model -j $(JOBS) --corner $$corners --out build/model-sweep \
+	  > build/model-sweep.log 2>&1; status=$$?; \
+	cat build/model-sweep.log; \
+	$(PYTHON) -m vfc.model_sweep build/model-sweep.log build/model-sweep doc/model_sweep.rst && exit $$status
 
 # copy the locked limits again
 lock:

@@ -33,7 +33,7 @@ xloadn OUTB OUT 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.
 
 .control
 * sweep the offset, positive when INP must pass INN to trip
-dc vramp -5m 5m 5u
+dc vramp -20m 20m 10u
 meas dc vtrip find v(inp) when v(out)=0.5*v(vdd) cross=1
 meas dc vthreshold find v(ref) at=0
 let offset_mv = (vtrip - vthreshold)*1e3

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from vfc import measure, model, model_bench
+from vfc import measure, model, model_bench, model_sweep
 
 R = 200e3
 C = 10e-12
@@ -260,3 +260,40 @@ def test_currents_fail_when_a_sweep_is_missing(tmp_path):
     write_sweep(tmp_path / "currents_charge_3", vin, {"v(FB)": vin, "i(vsense)": vin / R, "i(vreturn)": vin / R})
     with pytest.raises(measure.MeasurementError):
         model_bench.read_currents(tmp_path)
+
+
+# model sweep table
+def write_curve(path, rows):
+    lines = ["# model curve", "ratio,frequency_hz,endpoint_error_pct"] + [",".join(row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_model_curve_is_read(tmp_path):
+    ratios, frequencies = model.curve(ideal())
+    path = tmp_path / "model_curve.csv"
+    model_bench.write_curve(path, ratios, frequencies)
+    read_ratios, read_frequencies, errors = model_sweep.read_curve(path)
+    assert read_ratios == pytest.approx(ratios, rel=1e-6)
+    assert read_frequencies == pytest.approx(frequencies, rel=1e-6)
+    assert errors == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rows", [[], [("0.1", "1e5", "0")], [("0.1", "fast", "0")] * model.CURVE_POINTS])
+def test_short_or_garbled_curve_fails(tmp_path, rows):
+    path = tmp_path / "model_curve.csv"
+    write_curve(path, rows)
+    with pytest.raises(measure.MeasurementError):
+        model_sweep.read_curve(path)
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        model_sweep.read_curve(tmp_path / "model_curve.csv")
+
+
+def test_stretch_misses_name_each_corner_over_the_row():
+    figures = {("model", "tt"): {"nonlinearity_pct": 0.25}, ("model", "slow"): {"nonlinearity_pct": 0.45}}
+    assert model_sweep.stretch_misses(figures, ["tt", "slow"]) == \
+        ["slow: model nonlinearity 0.45% over the stretch row's 0.3%"]
+    assert model_sweep.stretch_misses(figures, ["slow", "tt"]) == \
+        ["slow: model nonlinearity 0.45% over the stretch row's 0.3%"]
