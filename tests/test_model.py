@@ -297,3 +297,15 @@ def test_stretch_misses_name_each_corner_over_the_row():
         ["slow: model nonlinearity 0.45% over the stretch row's 0.3%"]
     assert model_sweep.stretch_misses(figures, ["slow", "tt"]) == \
         ["slow: model nonlinearity 0.45% over the stretch row's 0.3%"]
+
+
+def test_compensation_takes_its_delay_off_every_turn():
+    parameters = dataclasses.replace(with_delay(ideal(), 25e-9), compensation=model.compensation_delay(2e3, 10e-12))
+    ratio = 1 / 3
+    expected = 2 * R * C / (3 * ratio) + 4 * (25e-9 - 20e-9)
+    assert model.period(parameters, ratio * VDD) == pytest.approx(expected, rel=1e-9)
+
+
+def test_negative_compensation_fails():
+    with pytest.raises(measure.MeasurementError):
+        dataclasses.replace(ideal(), compensation=-1e-9)

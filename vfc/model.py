@@ -66,12 +66,15 @@ class Parameters:
     comparator_delay_low: Table
     reversal_top: Table
     reversal_bottom: Table
+    compensation: float = 0.0
 
     def __post_init__(self):
         for name in ("vdd", "resistance", "capacitance"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise MeasurementError(f"{name} must be positive, got {value}")
+        if not np.isfinite(self.compensation) or self.compensation < 0:
+            raise MeasurementError(f"compensation must be zero or positive, got {self.compensation}")
         if not 0 < self.tap_low < self.tap_high < 1:
             raise MeasurementError(f"taps must satisfy 0 < low < high < 1, got {self.tap_low}, {self.tap_high}")
         if len(self.source_ratio) != len(LEVELS) or len(self.sink_ratio) != len(LEVELS):
@@ -126,12 +129,17 @@ def turn_time(delay, current_in, current_out):
     return delay * (1 + current_in / current_out)
 
 
+def compensation_delay(resistance, capacitance):
+    """A resistor r in series with the timing capacitor makes each crossing r*C early."""
+    return resistance * capacitance
+
+
 def loop_delays(parameters, charge_high, discharge_low):
-    """td at each threshold: the comparator's delay at its ramp slope, then the latch and switches' reversal."""
+    """td at each threshold: comparator at its ramp slope, plus latch and switches, less the compensation."""
     rising = charge_high / parameters.capacitance
     falling = discharge_low / parameters.capacitance
-    high = parameters.comparator_delay_high(rising) + parameters.reversal_top(charge_high)
-    low = parameters.comparator_delay_low(falling) + parameters.reversal_bottom(discharge_low)
+    high = parameters.comparator_delay_high(rising) + parameters.reversal_top(charge_high) - parameters.compensation
+    low = parameters.comparator_delay_low(falling) + parameters.reversal_bottom(discharge_low) - parameters.compensation
     return high, low
 
 

@@ -213,10 +213,11 @@ def reversal_timing(parameters, ratio):
     start = parameters.tap_low * vdd
     half_time = model.ramp_time(parameters.capacitance, low, high, levels, charge)
     delay_high = parameters.comparator_delay_high(rising)
-    turn_top = model.ramp_time(parameters.capacitance, start, high, levels, charge) + delay_high
-    peak = high + rising * delay_high
+    early = parameters.compensation
+    turn_top = model.ramp_time(parameters.capacitance, start, high, levels, charge) + delay_high - early
+    peak = high + rising * (delay_high - early)
     turn_bottom = turn_top + model.ramp_time(parameters.capacitance, low, peak, levels, discharge) + \
-        parameters.comparator_delay_low(falling)
+        parameters.comparator_delay_low(falling) - early
     return {"ratio": ratio, "half_time": half_time, "start_level": start, "release": 20e-9,
             "turn_top": turn_top, "turn_bottom": turn_bottom}
 
@@ -233,6 +234,7 @@ def measure_blocks(corner):
     tap_high, tap_low, charge_pf, discharge_pf, cap_pf, series = need(
         load, ["tap_high", "tap_low", "ramp_charge_pf", "ramp_discharge_pf", "cap_pf", "cap_series_ohm"], "ramp_load")
     capacitance = 0.5 * (charge_pf + discharge_pf) * 1e-12
+    compensation = model.compensation_delay(max(series, 0.0), cap_pf * 1e-12)
 
     # the model so far, for the slopes and times of the timed benches
     zero = model.constant(0.0)
@@ -261,7 +263,7 @@ def measure_blocks(corner):
     timed = model.Parameters(vdd, currents["resistance"], currents["vi_error"], currents["source_ratio"],
                              currents["sink_ratio"], capacitance, tap_high, tap_low, float(offset_high),
                              float(offset_low), model.Table(tuple(rising), tuple(delay_high), log=True),
-                             model.Table(tuple(falling), tuple(delay_low), log=True), zero, zero)
+                             model.Table(tuple(falling), tuple(delay_low), log=True), zero, zero, compensation)
     top_current, bottom_current, top, bottom, steps = [], [], [], [], []
     for ratio in REVERSAL_RATIOS:
         timing = reversal_timing(timed, ratio)
@@ -274,8 +276,9 @@ def measure_blocks(corner):
         high, low = model.thresholds(timed, vdd)
         top_current.append(model.current_at(levels, charge, high))
         bottom_current.append(model.current_at(levels, discharge, low))
-        top.append(top_delay)
-        bottom.append(bottom_delay)
+        # the ramp's corner comes r*C early by the compensation; keep the latch and switches' share
+        top.append(top_delay + compensation)
+        bottom.append(bottom_delay + compensation)
         steps.append(step)
 
     parameters = model.Parameters(
@@ -284,7 +287,7 @@ def measure_blocks(corner):
         model.Table(tuple(rising), tuple(delay_high), log=True),
         model.Table(tuple(falling), tuple(delay_low), log=True),
         model.Table(tuple(top_current), tuple(top), log=True),
-        model.Table(tuple(bottom_current), tuple(bottom), log=True))
+        model.Table(tuple(bottom_current), tuple(bottom), log=True), compensation)
     extra = {"cap_pf": cap_pf, "cap_series_ohm": series, "fb_step_mv": 1e3 * steps[-1],
              "leakage_na": 1e9 * currents["leakage"]}
     return parameters, extra
@@ -362,6 +365,7 @@ def report(corner, parameters, extra, transistor):
     emit("capacitance_pf", parameters.capacitance * 1e12)
     emit("timing_cap_pf", extra["cap_pf"])
     emit("timing_cap_series_ohm", extra["cap_series_ohm"])
+    emit("compensation_ns", parameters.compensation * 1e9)
     emit("tap_high", parameters.tap_high)
     emit("tap_low", parameters.tap_low)
     emit("offset_high_mv", parameters.offset_high * 1e3)
