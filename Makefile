@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners clean
+.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners datasheet clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -68,6 +68,24 @@ mismatch-corners:
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner slow,fast --samples 30 -j $(JOBS) \
 	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
+
+# the datasheet's runs, then its plots and characteristics table in doc/, outside CI
+datasheet:
+	@test -f build/signoff/vfc/spec/values.csv || \
+	  { echo "datasheet: build/signoff/vfc/spec/values.csv is missing, run the full sign-off (make test) first"; exit 1; }
+	@mkdir -p build
+	@set -e; run() { \
+	  name=$$1; shift; command="$(SIGNOFF) sim signoff/vfc.toml $$* --out build/datasheet-$$name"; \
+	  echo "== $$command"; echo "command: $$command" > build/datasheet-$$name.log; \
+	  $$command 2>&1 | tee -a build/datasheet-$$name.log; \
+	}; \
+	run corners linearity model startup fullscale --corner tt,slow,fast -j 3; \
+	run jitter jitter --corner tt; \
+	run temperature fullscale --corner tt --at temp=0,27,70 -j 3; \
+	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 -j 3
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m vfc.datasheet --corners build/datasheet-corners \
+	  --jitter build/datasheet-jitter --temperature build/datasheet-temperature --supply build/datasheet-supply \
+	  --values build/signoff/vfc/spec/values.csv --out doc
 
 # copy the locked limits again
 lock:
