@@ -70,6 +70,7 @@ mismatch-corners:
 	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
 
 # the datasheet's runs, then its plots and characteristics table in doc/, outside CI
+# The runs take --samples 0 because fullscale's mismatch row would otherwise add 30 samples at each corner.
 datasheet:
 	@test -f build/signoff/vfc/spec/values.csv || \
 	  { echo "datasheet: build/signoff/vfc/spec/values.csv is missing, run the full sign-off (make test) first"; exit 1; }
@@ -79,10 +80,10 @@ datasheet:
 	  echo "== $$command"; echo "command: $$command" > build/datasheet-$$name.log; \
 	  $$command 2>&1 | tee -a build/datasheet-$$name.log; \
 	}; \
-	run corners linearity model startup fullscale --corner tt,slow,fast -j 3; \
-	run jitter jitter --corner tt; \
-	run temperature fullscale --corner tt --at temp=0,27,70 -j 3; \
-	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 -j 3
+	run corners linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3; \
+	run jitter jitter --corner tt --samples 0; \
+	run temperature fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3; \
+	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m vfc.datasheet --corners build/datasheet-corners \
 	  --jitter build/datasheet-jitter --temperature build/datasheet-temperature --supply build/datasheet-supply \
 	  --values build/signoff/vfc/spec/values.csv --out doc

@@ -372,8 +372,8 @@ def figure(title):
 
 def save(figure_, path, caption, comment):
     """Write the plot with its caption line, and record what made it in a tEXt chunk."""
-    figure_.text(0.01, 0.012, caption, fontsize=6.5, color="0.35")
-    figure_.tight_layout(rect=(0, 0.035, 1, 1))
+    figure_.text(0.01, 0.012, caption, fontsize=6.5, color="0.35", linespacing=1.3)
+    figure_.tight_layout(rect=(0, 0.06, 1, 1))
     figure_.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(figure_)
     note(path, comment)
@@ -384,8 +384,8 @@ def save(figure_, path, caption, comment):
 
 
 def caption(benches, kind, dates):
-    """The plot's own line: what made it, from which netlist and when."""
-    return f"{benches}, {KINDS[kind]}, make datasheet, run {' and '.join(sorted(set(dates)))}"
+    """The plot's own two lines: what made it, from which netlist and when."""
+    return f"{benches}, {KINDS[kind]}\nmake datasheet, run {' and '.join(sorted(set(dates)))}"
 
 
 def comment(sources):
@@ -635,7 +635,7 @@ def characteristic_rows(corners, jitter, temperature, supply, signoff, limits):
         Row("Ratiometric error", "VIN/VDD = 1/4, 1.62 and 1.98 V against 1.8 V",
             by_corner("model", "ratiometric_error_pct"), unit("ratiometric_error"), limit("ratiometric_error"),
             "model", "A"),
-        Row("Full-scale sigma/mean", "30 mismatch samples", signed_off("fullscale_mismatch", 100), "%",
+        Row("Full-scale sigma/mean", "tt, 30 mismatch samples", signed_off("fullscale_mismatch", 100), "%",
             limit("fullscale_mismatch", 100), signoff.kind, "E"),
         Row("Period jitter, estimated from .noise", "full scale, rms",
             {"tt": jitter.figure("jitter", "tt", "period_jitter_ns")}, unit("period_jitter"), limit("period_jitter"),
