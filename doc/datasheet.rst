@@ -1,0 +1,228 @@
+Ratiometric voltage-to-frequency converter
+==========================================
+
+The converter turns a voltage that is a fraction of the supply into a clock whose frequency is
+proportional to that fraction. You feed it VIN from VDD/150 to VDD/3, and OUT runs from about
+5 kHz to about 250 kHz. It is meant for the bridge amplifier of a respiration belt, which runs
+from the same supply, so a change of VDD moves VIN and the thresholds together and cancels. The
+design is SKY130 at 1.8 V, for 1.62 to 1.98 V and 0 to 70 C, and it needs a 10 uA bias current
+and an enable.
+
+The core is the 555 timer's relaxation loop. A V-I converter makes I = VIN/R with a 200 kOhm
+res_high_po resistor. Cascoded mirrors charge and discharge a cap_mim_m3_1 timing capacitor
+with +I and -I, and two comparators reverse the current when the ramp reaches VDD/3 and
+2*VDD/3 from a resistor divider. The period is 2*C*(VDD/3)/I, so
+
+::
+
+   f = 3*VIN / (2*R*C*VDD)
+
+The converter is not trimmed. R*C is centred on the extracted comparators and divider, so that
+the slow and fast corners keep equal margins inside the specification's 250 kHz +-30%.
+
+Block diagram
+-------------
+
+::
+
+   VIN --[opamp]--> pass NMOS --+-- R 200k --> VSS          (vi_converter)
+            ^-------------------+
+                 pass drain --> cascoded LVT PMOS reference (REFP)
+                                 |
+               current_source: cascoded PMOS source, NMOS sink, steering switches
+                                 |  DN (discharge) / DNB
+     divider VHI -> comparator_hi -> RESET --+--> latch --> OUT
+     divider VLO -> comparator_lo -> SET  ---+      |
+                                 RAMP <------------- timing_cap
+   IBIAS 10 uA --> bias --> NB, PB, NCAS, PCAS      EN --> every block
+
+The opamp holds the pass device's source at VIN, so the current in R is VIN/R, and the pass
+device's drain feeds the reference that the source and sink mirrors copy. The latch steers
+the ramp current. The comparators are continuous-time, an NMOS-input pair for the upper
+threshold and a PMOS-input pair for the lower one, each followed by a gain stage and an
+inverter.
+
+Ports
+-----
+
+====== ============== ================== ===========================================
+Port   Direction      Range              Description
+====== ============== ================== ===========================================
+VDD    supply         1.62 to 1.98 V     Shared with the bridge amplifier
+VSS    ground         0 V                Ground
+VIN    analog input   VDD/150 to VDD/3   Bridge amplifier output, into a gate
+IBIAS  analog input   10 uA into the pin Bias current into an NMOS diode to VSS
+EN     digital input  0 or VDD           High runs the converter, low powers it down
+OUT    digital output 0 or VDD           Rail-to-rail clock, high while the ramp falls
+====== ============== ================== ===========================================
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Application circuit
+-------------------
+
+Connect VIN to the bridge amplifier's output, and run the bridge and its amplifier from the
+VDD that supplies the converter. The output frequency then depends on VIN/VDD alone, and the
+ratiometric error in the table is what remains of a supply change. VIN drives the opamp's
+input gate and draws no DC current. The characterisation drives it through 1 kOhm.
+
+Feed IBIAS with 10 uA from the chip's reference into the pin. The pin is the drain and gate of
+an NMOS diode to VSS, and every bias line of the converter copies it. The diode stays
+connected while EN is low, so the reference always sees its load. The characterisation feeds
+IBIAS from a 10 uA source at VDD.
+
+Hold EN low until VDD and IBIAS have settled, then drive it high with a standard-cell output.
+The characterisation drives EN from a sky130_fd_sc_hd__inv_1 and raises it 5 us after VDD and
+IBIAS are applied.
+
+OUT is sized to clock one sky130_fd_sc_hd__dfxtp_1 through 20 fF of wire, which is the load in
+every testbench. The function testbench wires that flip-flop as a toggle and checks that its Q
+changes exactly once in every OUT period, so you can count OUT directly with standard cells.
+A count of OUT over a fixed gate time is proportional to VIN/VDD.
+
+Power-down
+----------
+
+While EN is low, the ramp is clamped to VSS, the latch is held in its charge state and OUT is
+low. Every bias line is switched off except the IBIAS diode and a small hold bias in the
+opamp. The supply current in the table's power-down row is therefore almost all the 10 uA of
+IBIAS, which the testbench feeds from the same VDD, and leakage adds to it at the fast corner.
+
+Start-up
+--------
+
+When EN rises, the V-I loop settles while the ramp charges from 0 V to 2*VDD/3, which is twice
+the normal swing, so the first rising edge of OUT comes at least one output period after EN.
+The following periods are regular. The table gives the delay in nominal periods (4 us at full
+scale, 200 us at VDD/150) at both inputs and every corner. It is longest at the fast corner,
+whose output is the slowest.
+
+.. figure:: datasheet_startup.png
+
+   EN and OUT at full scale at the typical corner, from the startup testbench with the
+   comparators and divider extracted and the other blocks schematic. Run A of the table,
+   ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
+
+Transfer function and linearity
+-------------------------------
+
+The loop delay from a threshold crossing to the current reversal adds four delays to every
+period, so the output falls below the ideal line more at high frequency than at low. The
+endpoint-fit error is therefore a bow with its peak near the middle of the range, largest at
+the slow corner, where the full scale is highest. The transistors are simulated at the five
+inputs that the specification names, and the errors-and-noise model fills in the curve between
+them from block simulations at the same corner.
+
+.. figure:: datasheet_transfer.png
+
+   Output frequency against VIN/VDD at the three corners. The circles are the transistors
+   (linearity testbench, comparators and divider extracted, other blocks schematic), and the
+   lines are the errors-and-noise model at 101 inputs (model testbench). Run A,
+   ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
+
+.. figure:: datasheet_endpoint_error.png
+
+   Deviation from the line through the end points, in percent of full scale, with the
+   specification's 1% limit and the 0.3% stretch goal. The circles are the transistors
+   (comparators and divider extracted, other blocks schematic) and the lines the model.
+   Run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
+
+The stretch goal of 0.3% is not met. It needs the loop delay compensated, which this version
+of the converter does not do.
+
+Full scale over temperature and supply
+--------------------------------------
+
+Nothing in the loop compensates R*C, so the full scale falls as the res_high_po resistor's
+positive temperature coefficient raises R. The sweep's slope is close to the kit's +514 ppm/C
+for that resistor. The supply sweep holds VIN at VDD/3, as the bridge does, and shows how
+well the supply cancels at full scale. The ratiometric error row holds the same property at
+VIN/VDD = 1/4 at every corner.
+
+.. figure:: datasheet_fullscale.png
+
+   Full-scale frequency at the typical process against temperature at 1.8 V (run B,
+   ``signoff sim signoff/vfc.toml fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3``)
+   and against supply at 27 C with VIN = VDD/3 (run C, ``signoff sim signoff/vfc.toml
+   fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3``), comparators and divider
+   extracted, other blocks schematic. Made by ``make datasheet`` on 2026-12-23.
+
+Period jitter
+-------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the
+period jitter is an estimate from .noise. The jitter testbench refers each comparator's noise
+to its input and weights it by a window as long as the comparator's delay at the full-scale
+slope, which gives a noise bandwidth of 1/(2*td). The ramp current's noise is taken from 10 Hz
+in both states of the steering switches and summed over each half period. A period contains
+the upper crossing twice and the lower one four times, because the lower turning point sets
+both the falling and the next rising ramp, so
+
+::
+
+   sigma_T = sqrt(2*sigma_H^2 + 4*sigma_L^2) / slope
+
+with the current term added in quadrature. The model repeats the sum with its own delays and
+slope, from the same block spectra.
+
+You should read the estimate with these limits in mind:
+
+- The two ramps' current noise is taken as uncorrelated, which the estimate cannot check.
+- ``make jitter-check`` runs the converter with seeded noise of 1 mV rms in series with each
+  divider tap and compares the measured period spread with the formula. On 2026-12-23, with
+  the comparators and divider extracted, the formula read 8.0% high. That check covers the
+  threshold terms and their weighting only.
+- The comparators' noise bandwidth and the current term come from .noise alone, and no
+  transient checks them.
+
+The specification sets period jitter at the typical corner, so the jitter testbench runs
+there alone. The model gives its estimate at every corner, and you can see in the table that
+it is highest at the fast corner, still under the specification's limit.
+
+.. figure:: datasheet_jitter.png
+
+   Period jitter at full scale by source, estimated from .noise. The blue bars come from the
+   jitter testbench (run D, ``signoff sim signoff/vfc.toml jitter --corner tt --samples 0``,
+   comparators and divider extracted, other blocks schematic), and the orange bars from the
+   model at the typical corner (run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``). Made by ``make datasheet`` on 2026-12-23.
+
+Layout
+------
+
+comparator_hi, comparator_lo and the divider are drawn in Magic from the kit's device
+generators and extracted. The other blocks are simulated from their schematics, with junction
+areas and estimated wire loads. The sign-off tool labels a run "schematic" while any block
+lacks a layout, so this datasheet calls the converter with its three drawn blocks extracted
+"extracted".
+
+comparator_hi's NMOS pair is one row of eight 4 um fingers in common centroid with a dummy at
+each end, over an interdigitated LVT mirror load. comparator_lo's LVT PMOS pair sits in its own
+n-well, as two cross-coupled rows of eight 7.5 um fingers with dummies. The divider's nine units
+stand in one row with a dummy at each end, placed so that each segment's centroid falls on the
+row's centre, with the enable switch beside it.
+
+.. figure:: layout_comparator_hi.png
+
+   comparator_hi, drawn by ``make pictures`` from the GDS that ``make layout`` builds
+   (2026-12-23).
+
+.. figure:: layout_comparator_lo.png
+
+   comparator_lo, drawn by ``make pictures`` (2026-12-23).
+
+.. figure:: layout_divider.png
+
+   The divider, drawn by ``make pictures`` (2026-12-23).
+
+Regenerating this datasheet
+---------------------------
+
+The plots and the characteristics table are written by ``make datasheet``, which runs the
+testbenches of runs A to D with ``signoff sim`` into ``build/datasheet-*`` and then
+``vfc/datasheet.py``. The rows of run E come from the last full sign-off, so run ``make test``
+first. Each plot carries two caption lines and a PNG text chunk that name the testbench, the
+netlist and the date of the run. The script fails with a message, and writes nothing, when
+any input is missing or does not agree with the figures that the run printed.
