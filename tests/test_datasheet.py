@@ -1,7 +1,6 @@
 """Tests of the datasheet's computations and inputs"""
 
 import dataclasses
-import json
 import math
 import struct
 from pathlib import Path
@@ -30,7 +29,7 @@ def text_chunks(path):
     return found
 
 
-# endpoint error
+# check the endpoint error
 def test_endpoint_error_of_a_straight_line_is_zero():
     print("checking that a straight line has no endpoint error")
     ratios = np.linspace(1 / 150, 1 / 3, 5)
@@ -57,7 +56,7 @@ def test_endpoint_error_rejects_bad_inputs():
         datasheet.endpoint_error([0.1, 0.2, 0.3], [1.0, 0.0, 3.0])
 
 
-# min, typical and max
+# pick min, typical and max
 def test_spread_picks_least_and_greatest_in_both_orders():
     print("checking the corner picker with the extremes at slow and fast, then swapped")
     assert datasheet.spread({"tt": 2.0, "slow": 3.0, "fast": 1.0}) == ((1.0, "fast"), 2.0, (3.0, "slow"))
@@ -90,7 +89,7 @@ def test_limit_text_of_each_kind_of_row():
         datasheet.limit_text({"name": "bare"})
 
 
-# jitter budget
+# split the jitter by source
 def test_jitter_budget_counts_the_lower_crossing_twice_as_often():
     print("checking each source's share of the period jitter")
     total = math.sqrt(2 * 0.2**2 + 4 * 0.1**2) / 0.3
@@ -112,7 +111,7 @@ def test_jitter_budget_fails_when_the_shares_miss_the_total():
         datasheet.jitter_budget(0.2, 0.1, 0.0, 0.5, total)
 
 
-# signoff sim output
+# read signoff sim's output
 def test_spice_number_reads_suffixes():
     assert datasheet.spice_number("1m") == pytest.approx(1e-3)
     assert datasheet.spice_number("27") == 27.0
@@ -141,7 +140,7 @@ def test_parse_log_fails_on_a_garbled_value():
         datasheet.parse_log((CASES / "datasheet_garbled.log").read_text(), BENCHES)
 
 
-# specification values
+# read the sign-off's values
 def test_read_values_keys_rows_by_corner():
     values = datasheet.read_values(CASES / "datasheet_values.csv", ["function", "fullscale_mismatch"])
     assert values["function"] == {"tt": 118.857, "slow": 160.863, "fast": 90.0152}
@@ -159,7 +158,7 @@ def test_read_values_fails_on_missing_garbled_or_short_files(tmp_path):
         datasheet.read_values(CASES / "datasheet_values.csv", ["supply_current", "pass_saturation"])
 
 
-# model files
+# read the model bench's files
 def test_read_curve_checks_its_errors_against_its_frequencies():
     ratios, frequencies, errors = datasheet.read_curve(CASES / "datasheet_curve.csv")
     assert len(ratios) == 11
@@ -183,7 +182,7 @@ def test_read_parameters_round_trips_the_model_bench_and_fails_when_garbled(tmp_
         datasheet.read_parameters(CASES / "datasheet_parameters_garbled.json")
 
 
-# netlists and folders
+# tell the netlist kind
 def test_netlist_kind_from_the_run_folder(tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
@@ -199,7 +198,7 @@ def test_netlist_kind_from_the_run_folder(tmp_path):
         datasheet.netlist_kind(tmp_path / "missing")
 
 
-# a whole datasheet from small made-up runs
+# write a whole datasheet from small made-up runs
 def with_delay(parameters, delay):
     return dataclasses.replace(parameters, comparator_delay_high=model.constant(delay),
                                comparator_delay_low=model.constant(delay))

@@ -184,7 +184,7 @@ def describe_sweep(sweep):
     return "".join(f", {name} = {value:g}" for name, value in sweep)
 
 
-# model run files
+# read the model bench's files
 def read_curve(path):
     """The model's curve: ratios, frequencies in Hz and the endpoint error that it wrote."""
     path = Path(path)
@@ -260,7 +260,7 @@ def model_slope(parameters):
     return float(model.current_at(levels, charge, high)) / parameters.capacitance
 
 
-# computations
+# compute from the figures
 def endpoint_error(ratios, frequencies):
     """Signed deviation from the line through the end points, in percent of full scale."""
     ratios = np.asarray(ratios, dtype=float)
@@ -306,7 +306,7 @@ def jitter_budget(sigma_high, sigma_low, slope, current, total, tolerance=5e-3):
     return shares
 
 
-# specification values
+# read the specification and its sign-off
 def read_values(path, rows):
     """Figures by row and corner from signoff's values.csv; every row asked for must be there."""
     path = Path(path)
@@ -363,7 +363,7 @@ def limit_text(row, scale=1.0):
     raise MeasurementError(f"row {row.get('name')} has no limit")
 
 
-# plots
+# draw the plots
 def figure(title):
     figure_, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     axes.set_title(title, fontsize=10)
@@ -498,7 +498,7 @@ def plot_jitter(path, bench, modelled, limit, runs, dates):
                                        ("model bench (an estimate from .noise)", runs[1], dates[1])]))
 
 
-# gathering
+# gather and check each plot's data
 def linearity_data(run):
     """Each corner's model curve and the transistors' five points with their endpoint errors."""
     curves, points = {}, {}
@@ -570,7 +570,7 @@ def jitter_data(jitter_run, corners_run):
     return bench, modelled
 
 
-# characteristics table
+# build the characteristics table
 class Row:
     """One line of the characteristics table."""
 
