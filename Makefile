@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners model-sweep clean
+.PHONY: sim test pytest signoff lock layout pictures crossings jitter-check mismatch-corners model-sweep datasheet clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -15,7 +15,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 # run the converter at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/vfc.toml function --corner tt
-	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner tt
+	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner tt --samples 0
 
 # layouts, measurement tests, then the whole sign-off on every configuration
 test: layout pytest signoff
@@ -77,6 +77,25 @@ model-sweep:
 	  > build/model-sweep.log 2>&1; status=$$?; \
 	cat build/model-sweep.log; \
 	$(PYTHON) -m vfc.model_sweep build/model-sweep.log build/model-sweep doc/model_sweep.rst && exit $$status
+
+# the datasheet's runs, then its plots and characteristics table in doc/, outside CI
+# The runs take --samples 0 because fullscale's mismatch row would otherwise add 30 samples at each corner.
+datasheet:
+	@test -f build/signoff/vfc/spec/values.csv || \
+	  { echo "datasheet: build/signoff/vfc/spec/values.csv is missing, run the full sign-off (make test) first"; exit 1; }
+	@mkdir -p build
+	@set -e; run() { \
+	  name=$$1; shift; command="$(SIGNOFF) sim signoff/vfc.toml $$* --out build/datasheet-$$name"; \
+	  echo "== $$command"; echo "command: $$command" > build/datasheet-$$name.log; \
+	  $$command 2>&1 | tee -a build/datasheet-$$name.log; \
+	}; \
+	run corners linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3; \
+	run jitter jitter --corner tt --samples 0; \
+	run temperature fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3; \
+	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m vfc.datasheet --corners build/datasheet-corners \
+	  --jitter build/datasheet-jitter --temperature build/datasheet-temperature --supply build/datasheet-supply \
+	  --values build/signoff/vfc/spec/values.csv --out doc
 
 # copy the locked limits again
 lock:
