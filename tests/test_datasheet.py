@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vfc import datasheet, measure, model, model_bench
+from vfc import crossings, datasheet, measure, model, model_bench
 
 CASES = Path(__file__).parent / "cases"
 BENCHES = {"linearity", "model", "startup", "fullscale", "jitter"}
@@ -33,7 +33,7 @@ def text_chunks(path):
 def test_endpoint_error_of_a_straight_line_is_zero():
     print("checking that a straight line has no endpoint error")
     ratios = np.linspace(1 / 150, 1 / 3, 5)
-    errors = datasheet.endpoint_error(ratios, 750e3 * ratios + 1e3)
+    errors = model.endpoint_error(ratios, 750e3 * ratios + 1e3)
     assert np.allclose(errors, 0.0, atol=1e-12)
 
 
@@ -41,19 +41,19 @@ def test_endpoint_error_of_a_known_bow_is_signed_in_percent_of_full_scale():
     print("checking a bow of 1.25 kHz above the line at the middle of a 250 kHz scale")
     ratios = np.array([0.0, 0.1, 0.2])
     frequencies = np.array([5e3, 127.5e3 + 1.25e3, 250e3])
-    errors = datasheet.endpoint_error(ratios, frequencies)
+    errors = model.endpoint_error(ratios, frequencies)
     assert errors == pytest.approx([0.0, 0.5, 0.0], abs=1e-9)
-    below = datasheet.endpoint_error(ratios, np.array([5e3, 127.5e3 - 1.25e3, 250e3]))
+    below = model.endpoint_error(ratios, np.array([5e3, 127.5e3 - 1.25e3, 250e3]))
     assert below[1] == pytest.approx(-0.5, abs=1e-9)
 
 
 def test_endpoint_error_rejects_bad_inputs():
     with pytest.raises(measure.MeasurementError):
-        datasheet.endpoint_error([0.1, 0.2], [1.0, 2.0])
+        model.endpoint_error([0.1, 0.2], [1.0, 2.0])
     with pytest.raises(measure.MeasurementError):
-        datasheet.endpoint_error([0.1, 0.3, 0.2], [1.0, 2.0, 3.0])
+        model.endpoint_error([0.1, 0.3, 0.2], [1.0, 2.0, 3.0])
     with pytest.raises(measure.MeasurementError):
-        datasheet.endpoint_error([0.1, 0.2, 0.3], [1.0, 0.0, 3.0])
+        model.endpoint_error([0.1, 0.2, 0.3], [1.0, 0.0, 3.0])
 
 
 # pick min, typical and max
@@ -113,31 +113,31 @@ def test_jitter_budget_fails_when_the_shares_miss_the_total():
 
 # read signoff sim's output
 def test_spice_number_reads_suffixes():
-    assert datasheet.spice_number("1m") == pytest.approx(1e-3)
-    assert datasheet.spice_number("27") == 27.0
-    assert datasheet.spice_number("1.62") == 1.62
-    assert datasheet.spice_number("2meg") == 2e6
+    assert crossings.spice_number("1m") == pytest.approx(1e-3)
+    assert crossings.spice_number("27") == 27.0
+    assert crossings.spice_number("1.62") == 1.62
+    assert crossings.spice_number("2meg") == 2e6
     with pytest.raises(measure.MeasurementError):
-        datasheet.spice_number("warm")
+        crossings.spice_number("warm")
 
 
 def test_parse_log_reads_swept_runs_and_skips_other_lines():
     print("reading a temperature sweep as signoff sim prints it")
-    figures, failures = datasheet.parse_log((CASES / "datasheet_sim.log").read_text(), BENCHES)
+    figures, failures = crossings.parse_sweeps((CASES / "datasheet_sim.log").read_text(), BENCHES)
     assert not failures
     assert sorted(figures) == [("fullscale", "tt", (("temp", value),)) for value in (0.0, 27.0, 70.0)]
     assert figures[("fullscale", "tt", (("temp", 70.0),))]["freq_khz"] == 230.9
 
 
 def test_parse_log_reports_a_run_that_printed_no_figures():
-    figures, failures = datasheet.parse_log((CASES / "datasheet_failed.log").read_text(), BENCHES)
+    figures, failures = crossings.parse_sweeps((CASES / "datasheet_failed.log").read_text(), BENCHES)
     assert list(failures) == [("linearity", "slow", ())]
     assert figures[("linearity", "tt", ())]["nonlinearity_pct"] == 0.48029
 
 
 def test_parse_log_fails_on_a_garbled_value():
     with pytest.raises(measure.MeasurementError):
-        datasheet.parse_log((CASES / "datasheet_garbled.log").read_text(), BENCHES)
+        crossings.parse_sweeps((CASES / "datasheet_garbled.log").read_text(), BENCHES)
 
 
 # read the sign-off's values
@@ -160,26 +160,26 @@ def test_read_values_fails_on_missing_garbled_or_short_files(tmp_path):
 
 # read the model bench's files
 def test_read_curve_checks_its_errors_against_its_frequencies():
-    ratios, frequencies, errors = datasheet.read_curve(CASES / "datasheet_curve.csv")
+    ratios, frequencies, errors = model_bench.read_curve(CASES / "datasheet_curve.csv")
     assert len(ratios) == 11
     assert max(errors) == pytest.approx(0.5, abs=1e-4)
     with pytest.raises(measure.MeasurementError, match="disagree"):
-        datasheet.read_curve(CASES / "datasheet_curve_garbled.csv")
+        model_bench.read_curve(CASES / "datasheet_curve_garbled.csv")
     with pytest.raises(measure.MeasurementError):
-        datasheet.read_curve(CASES / "no_such_curve.csv")
+        model_bench.read_curve(CASES / "no_such_curve.csv")
 
 
 def test_read_parameters_round_trips_the_model_bench_and_fails_when_garbled(tmp_path):
     parameters = model.ideal(200e3, 10e-12)
     extra = {"sigma_high_mv": 0.2, "sigma_low_mv": 0.1, "current_jitter_ns": 0.5, "jitter": 1.7e-9}
     model_bench.save_parameters(tmp_path / "model_parameters.json", parameters, extra)
-    read, read_extra = datasheet.read_parameters(tmp_path / "model_parameters.json")
+    read, read_extra = model_bench.read_parameters(tmp_path / "model_parameters.json")
     assert read == parameters
     assert read_extra == extra
     print("checking the ideal loop's slope of VDD/3 / R / C")
     assert datasheet.model_slope(read) == pytest.approx(0.6 / 200e3 / 10e-12, rel=1e-9)
     with pytest.raises(measure.MeasurementError):
-        datasheet.read_parameters(CASES / "datasheet_parameters_garbled.json")
+        model_bench.read_parameters(CASES / "datasheet_parameters_garbled.json")
 
 
 # tell the netlist kind

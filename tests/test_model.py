@@ -84,7 +84,7 @@ def test_known_delay_gives_a_bow_of_delay_times_full_scale():
         assert bow == pytest.approx(expected, rel=0.05)
 
 
-def test_endpoint_error_is_negative_for_a_delay_bow():
+def test_endpoint_error_peaks_above_the_line_midway_for_a_delay_bow():
     ratios, frequencies = model.curve(with_delay(ideal(), 25e-9))
     errors = model.endpoint_error(ratios, frequencies)
     assert errors[0] == pytest.approx(0, abs=1e-9) and errors[-1] == pytest.approx(0, abs=1e-9)

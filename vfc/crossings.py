@@ -36,18 +36,32 @@ COLUMNS = [
     ("startup", "first_edge_periods", "First edge (periods)"),
 ]
 
-LINE = re.compile(r"^(?P<bench>[a-z_]+) (?P<corner>[A-Za-z0-9_]+): (?P<body>.*)$")
+LINE = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[A-Za-z0-9_]+)"
+                  r"(?P<at>(?: [A-Za-z_]\w*=[^\s:,]+)*): (?P<body>.*)$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
-def parse_log(text, benches):
-    """Figures by (bench, corner) from the lines that signoff sim printed, and failed runs."""
+def spice_number(text):
+    """A number as signoff prints a swept value, with an optional SPICE suffix (1m, 27, 1.62)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"not a number: '{text}'")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def parse_sweeps(text, benches):
+    """Figures by (bench, corner, sweep) from signoff sim's lines, and the runs that printed no figure."""
     figures = {}
     failures = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match or match["bench"] not in benches:
             continue
-        key = (match["bench"], match["corner"])
+        sweep = tuple((name, spice_number(value)) for name, _, value in
+                      (item.partition("=") for item in match["at"].split()))
+        key = (match["bench"], match["corner"], sweep)
         body = match["body"]
         if "=" not in body:
             failures[key] = body.strip()
@@ -57,15 +71,24 @@ def parse_log(text, benches):
             name, separator, value = item.partition("=")
             if not separator:
                 raise MeasurementError(f"unparsed item '{item}' in: {line}")
+            if ".." in value:
+                continue
             try:
                 number = float(value)
             except ValueError:
-                if ".." in value:
-                    continue
                 raise MeasurementError(f"unparsed value '{value}' in: {line}") from None
+            if not math.isfinite(number):
+                raise MeasurementError(f"non-finite value '{value}' in: {line}")
             values[name.strip()] = number
         figures[key] = values
     return figures, failures
+
+
+def parse_log(text, benches):
+    """Figures by (bench, corner) of the runs that sweep nothing, and failed runs."""
+    figures, failures = parse_sweeps(text, benches)
+    return ({(bench, corner): values for (bench, corner, sweep), values in figures.items() if not sweep},
+            {(bench, corner): reason for (bench, corner, sweep), reason in failures.items() if not sweep})
 
 
 def limits(config):

@@ -3,9 +3,7 @@
 import argparse
 import csv
 import datetime
-import json
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -14,8 +12,10 @@ import matplotlib
 import numpy as np
 
 from . import model
+from .crossings import parse_sweeps, spice_number
 from .layout_picture import note
 from .measure import MeasurementError, crossings, first_edge_periods, nominal_frequency, read_wrdata
+from .model_bench import read_curve, read_parameters
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -41,54 +41,6 @@ LIMIT_ROWS = ("fullscale_frequency", "model_agreement", "function", "nonlinearit
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
-
-LINE = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[A-Za-z0-9_]+)"
-                  r"(?P<at>(?: [A-Za-z_]\w*=[^\s:,]+)*): (?P<body>.*)$")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-
-
-def spice_number(text):
-    """A number as signoff prints a swept value, with an optional SPICE suffix (1m, 27, 1.62)."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise MeasurementError(f"not a number: '{text}'")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def parse_log(text, benches):
-    """Figures by (bench, corner, sweep) from signoff sim's lines, and the runs that printed no figure."""
-    figures = {}
-    failures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match["bench"] not in benches:
-            continue
-        sweep = tuple((name, spice_number(value)) for name, _, value in
-                      (item.partition("=") for item in match["at"].split()))
-        key = (match["bench"], match["corner"], sweep)
-        body = match["body"]
-        if "=" not in body:
-            failures[key] = body.strip()
-            continue
-        values = {}
-        for item in body.split(", "):
-            name, separator, value = item.partition("=")
-            if not separator:
-                raise MeasurementError(f"unparsed item '{item}' in: {line}")
-            if ".." in value:
-                continue
-            try:
-                number = float(value)
-            except ValueError:
-                raise MeasurementError(f"unparsed value '{value}' in: {line}") from None
-            if not math.isfinite(number):
-                raise MeasurementError(f"non-finite value '{value}' in: {line}")
-            values[name.strip()] = number
-        figures[key] = values
-    return figures, failures
-
 
 def netlist_kind(folder):
     """'extracted' when every drawn block came from its layout, 'schematic' when none did."""
@@ -126,7 +78,7 @@ class Run:
         if not first.startswith("command: "):
             raise MeasurementError(f"{self.log}: first line does not give the command")
         self.command = first.removeprefix("command: ").strip()
-        self.figures, failures = parse_log(text, benches)
+        self.figures, failures = parse_sweeps(text, benches)
         if failures:
             (bench, corner, sweep), reason = next(iter(failures.items()))
             raise MeasurementError(f"{self.log}: {bench} at {corner}{describe_sweep(sweep)} failed: {reason}")
@@ -184,73 +136,6 @@ def describe_sweep(sweep):
     return "".join(f", {name} = {value:g}" for name, value in sweep)
 
 
-# read the model bench's files
-def read_curve(path):
-    """The model's curve: ratios, frequencies in Hz and the endpoint error that it wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or lines[0].split(",") != ["ratio", "frequency_hz", "endpoint_error_pct"]:
-        raise MeasurementError(f"{path}: header is not ratio,frequency_hz,endpoint_error_pct")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != 3:
-            raise MeasurementError(f"{path}: row {number} has {len(fields)} fields, expected 3")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}: row {number}: {error}") from None
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: fewer than three points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: ratios must rise and frequencies be positive and finite")
-    ratios, frequencies, written = data.T
-
-    # check the written error against the curve, to catch a column that is shifted or scaled
-    recomputed = endpoint_error(ratios, frequencies)
-    if np.max(np.abs(recomputed - written)) > 2e-3:
-        raise MeasurementError(f"{path}: endpoint errors disagree with the frequencies "
-                               f"by up to {np.max(np.abs(recomputed - written)):.3g}%")
-    return ratios, frequencies, written
-
-
-def read_parameters(path):
-    """The model's parameters and the extra figures that the model bench saved."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not isinstance(data, dict) or "extra" not in data:
-        raise MeasurementError(f"{path}: no 'extra' entry")
-    extra = data.pop("extra")
-
-    def table(item):
-        return model.Table(tuple(item["x"]), tuple(item["y"]), item["log"])
-
-    values = {}
-    try:
-        for name, value in data.items():
-            if isinstance(value, dict):
-                values[name] = table(value)
-            elif isinstance(value, list):
-                values[name] = tuple(table(item) for item in value)
-            else:
-                values[name] = value
-        parameters = model.Parameters(**values)
-    except (KeyError, TypeError) as error:
-        raise MeasurementError(f"{path}: unreadable parameters ({error})") from None
-    for name in ("sigma_high_mv", "sigma_low_mv", "current_jitter_ns", "jitter"):
-        if not isinstance(extra.get(name), (int, float)) or not math.isfinite(extra[name]):
-            raise MeasurementError(f"{path}: extra has no finite {name}")
-    return parameters, extra
-
-
 def model_slope(parameters):
     """The model's rising ramp slope at the upper threshold, at full scale, in V/s."""
     vdd = parameters.vdd
@@ -261,19 +146,6 @@ def model_slope(parameters):
 
 
 # compute from the figures
-def endpoint_error(ratios, frequencies):
-    """Signed deviation from the line through the end points, in percent of full scale."""
-    ratios = np.asarray(ratios, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if ratios.shape != frequencies.shape or ratios.size < 3:
-        raise MeasurementError("need at least three inputs, each with a frequency")
-    if np.any(np.diff(ratios) <= 0):
-        raise MeasurementError("inputs must rise strictly")
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise MeasurementError("frequencies must be positive")
-    return model.endpoint_error(ratios, frequencies)
-
-
 def spread(values, typical="tt"):
     """Least, typical and greatest of figures by corner, each with its corner."""
     if not values:
@@ -513,7 +385,7 @@ def linearity_data(run):
             raise MeasurementError(f"{ratios_path}: {error}") from None
         frequencies = np.array([run.figure("linearity", corner, f"freq{index}_khz") * 1e3
                                 for index in range(1, len(ratios) + 1)])
-        errors = endpoint_error(ratios, frequencies)
+        errors = model.endpoint_error(ratios, frequencies)
         printed = run.figure("linearity", corner, "nonlinearity_pct")
         if not math.isclose(np.max(np.abs(errors)), printed, rel_tol=1e-3, abs_tol=5e-3):
             raise MeasurementError(f"{run.log}: linearity at {corner} prints {printed}% but its points give "

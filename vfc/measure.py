@@ -158,8 +158,8 @@ def rising_slope(time, ramp, low, high):
     return float(np.mean(slopes))
 
 
-def endpoint_nonlinearity(inputs, frequencies):
-    """Largest deviation from the line through the end points, in percent of full scale."""
+def endpoint_error(inputs, frequencies):
+    """Signed deviation from the line through the end points, in percent of full scale."""
     x = np.asarray(inputs, dtype=float)
     f = np.asarray(frequencies, dtype=float)
     if x.shape != f.shape or len(x) < 3:
@@ -169,7 +169,12 @@ def endpoint_nonlinearity(inputs, frequencies):
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise MeasurementError("frequencies must be positive")
     line = f[0] + (f[-1] - f[0]) * (x - x[0]) / (x[-1] - x[0])
-    return 100 * np.max(np.abs(f - line)) / f[-1]
+    return 100 * (f - line) / f[-1]
+
+
+def endpoint_nonlinearity(inputs, frequencies):
+    """Largest deviation from the line through the end points, in percent of full scale."""
+    return float(np.max(np.abs(endpoint_error(inputs, frequencies))))
 
 
 def ratiometric_error(gain_by_supply, reference=1.8):

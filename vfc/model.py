@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import MeasurementError, endpoint_nonlinearity, period_jitter, ratiometric_error
+from .measure import MeasurementError, endpoint_error, endpoint_nonlinearity, period_jitter, ratiometric_error
 
 # ramp levels of the current tables, as fractions of VDD
 LEVELS = (1 / 3, 1 / 2, 2 / 3)
@@ -170,14 +170,6 @@ def curve(parameters, points=CURVE_POINTS):
     """Input ratios from VDD/150 to VDD/3 and the model's frequency at each."""
     ratios = np.linspace(1 / 150, FULL_SCALE, points)
     return ratios, np.array([frequency(parameters, ratio) for ratio in ratios])
-
-
-def endpoint_error(ratios, frequencies):
-    """Deviation from the line through the end points, in percent of full scale, signed."""
-    ratios = np.asarray(ratios, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    line = frequencies[0] + (frequencies[-1] - frequencies[0]) * (ratios - ratios[0]) / (ratios[-1] - ratios[0])
-    return 100 * (frequencies - line) / frequencies[-1]
 
 
 def nonlinearity(parameters, ratios):

@@ -343,6 +343,72 @@ def write_curve(path, ratios, frequencies):
             writer.writerow([f"{row[0]:.7g}", f"{row[1]:.7g}", f"{row[2]:.5g}"])
 
 
+def read_curve(path):
+    """The model's curve: ratios, frequencies in Hz and the endpoint error that it wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split(",") != ["ratio", "frequency_hz", "endpoint_error_pct"]:
+        raise measure.MeasurementError(f"{path}: header is not ratio,frequency_hz,endpoint_error_pct")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != 3:
+            raise measure.MeasurementError(f"{path}: row {number} has {len(fields)} fields, expected 3")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}: row {number}: {error}") from None
+    if len(rows) < 3:
+        raise measure.MeasurementError(f"{path}: fewer than three points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise measure.MeasurementError(f"{path}: ratios must rise and frequencies be positive and finite")
+    ratios, frequencies, written = data.T
+
+    # check the written error against the curve, to catch a column that is shifted or scaled
+    recomputed = model.endpoint_error(ratios, frequencies)
+    if np.max(np.abs(recomputed - written)) > 2e-3:
+        raise measure.MeasurementError(f"{path}: endpoint errors disagree with the frequencies "
+                               f"by up to {np.max(np.abs(recomputed - written)):.3g}%")
+    return ratios, frequencies, written
+
+
+def read_parameters(path):
+    """The model's parameters and the extra figures that the model bench saved."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or "extra" not in data:
+        raise measure.MeasurementError(f"{path}: no 'extra' entry")
+    extra = data.pop("extra")
+
+    def table(item):
+        return model.Table(tuple(item["x"]), tuple(item["y"]), item["log"])
+
+    values = {}
+    try:
+        for name, value in data.items():
+            if isinstance(value, dict):
+                values[name] = table(value)
+            elif isinstance(value, list):
+                values[name] = tuple(table(item) for item in value)
+            else:
+                values[name] = value
+        parameters = model.Parameters(**values)
+    except (KeyError, TypeError) as error:
+        raise measure.MeasurementError(f"{path}: unreadable parameters ({error})") from None
+    for name in ("sigma_high_mv", "sigma_low_mv", "current_jitter_ns", "jitter"):
+        if not isinstance(extra.get(name), (int, float)) or not math.isfinite(extra[name]):
+            raise measure.MeasurementError(f"{path}: extra has no finite {name}")
+    return parameters, extra
+
+
 def report(corner, parameters, extra, transistor):
     """Print the model's figures and its agreement with the transistors."""
     vdd = parameters.vdd

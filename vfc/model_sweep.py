@@ -5,9 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import crossings, model
+from . import crossings, model, model_bench
 from .measure import MeasurementError
 
 COLUMNS = [
@@ -34,19 +32,11 @@ STRETCH_PCT = 0.3
 
 
 def read_curve(path):
-    """The model's 101-point curve that the model bench wrote: ratios, frequencies, endpoint errors."""
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not lines or lines[0].split(",") != ["ratio", "frequency_hz", "endpoint_error_pct"]:
-        raise MeasurementError(f"{path}: header is not ratio,frequency_hz,endpoint_error_pct")
-    try:
-        data = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape != (model.CURVE_POINTS, 3):
-        raise MeasurementError(f"{path}: expected {model.CURVE_POINTS} rows of three numbers")
-    return data[:, 0], data[:, 1], data[:, 2]
+    """The model bench's curve, which must hold every point of the model's input range."""
+    ratios, frequencies, errors = model_bench.read_curve(path)
+    if len(ratios) != model.CURVE_POINTS:
+        raise MeasurementError(f"{path}: {len(ratios)} points, expected {model.CURVE_POINTS}")
+    return ratios, frequencies, errors
 
 
 def stretch_misses(figures, corners):
