@@ -1,16 +1,23 @@
 * Timing capacitor
 .subckt timing_cap TOP BOT
 
-* eight MIM units of 24.94 um square, 1.26 pF each at typical
-* With the comparators and the divider extracted, the ramp's switches and its wire estimate,
-* this leaves the slow and fast corners' full scale the same number of mismatch sigmas from
-* their limits.
-xc1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc3 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
-xc8 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=24.94 l=24.94
+* delay compensation, 2.26 kOhm at 27 C with its heads
+* TOP leads the capacitor by I*r, so each threshold crossing comes r*C early and cancels that
+* much of the loop delay. The 0.69 um width matches the V-I resistor, so r/R holds over corners.
+xr TOP PLATE BOT sky130_fd_pr__res_high_po w=0.69 l=3.68
+
+* eight MIM units of 25.19 um square, 1.29 pF each at typical
+* Sized with the compensation in place, so that the slow and fast full scales sit the same
+* number of mismatch sigmas inside their limits.
+xc1 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc2 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc3 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc4 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc5 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc6 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc7 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+xc8 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
+
+* wire estimate
+cw_plate PLATE BOT 20f
 .ends timing_cap
