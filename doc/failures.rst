@@ -118,3 +118,52 @@ Opamp offset from the STAGE1 hold switch
    replica node 0.16 V below, it leaked 4.4 nA into STAGE1 at the fast corner, and VIN - FB
    at VDD/150 rose from 0.05 to 0.27 mV (headroom bench). A standard-threshold PMOS of l=1
    leaks far less, and the error is 0.053 mV again.
+
+Attempts at the stretch nonlinearity
+------------------------------------
+
+The specification's stretch row asks for an endpoint-fit nonlinearity of at most 0.3% at every
+corner, extracted. Each attempt below is recorded whether it was kept or not. Its figures have
+comparator_hi, comparator_lo and the divider extracted and the other blocks schematic, which the
+sign-off tool labels "schematic".
+
+Loop delay bowing the transfer curve
+   The comparators take 14 to 28 ns (extracted, over the corners) from a threshold crossing to
+   the current reversal. Each reversal overshoots by I*td/C and costs 2*td, which bows the
+   transfer curve by about td*f_FS. Without compensation the linearity bench read 0.48% at tt,
+   0.75% at slow and 0.26% at fast, and full scale was 235.3, 316.8 and 179.0 kHz, with
+   30-sample sigmas of 2.74 kHz at slow and 1.31 kHz at fast (3.0 and 3.1 sigma inside the
+   window). Measured with `signoff sim signoff/vfc.toml linearity fullscale --corner
+   tt,slow,fast -j 3` on 2026-12-23.
+
+Attempt 1, a resistor in series with the timing capacitor (kept, meets the stretch row)
+   A res_high_po resistor of 2.26 kOhm at 27 C (w=0.69 l=3.68) now sits inside the timing
+   capacitor block, between its TOP port and the eight MIM units. The comparators, the
+   switches and the clamp see TOP, which leads the capacitor by I*r, so each crossing comes
+   about r*C early. Because r tracks R, the compensation removes the same fraction of bow at
+   every corner, about 0.50%. r was sized from the slow and fast bows so that their residuals
+   are equal and opposite. A first size of 2.1 kOhm removed 0.47% everywhere and left +0.28%
+   at slow and -0.21% at fast.
+
+   The compensation shortens every period by about 4*r*C, about 2% of full scale, so the MIM
+   units went from 24.94 to 25.19 um square in the same change. That holds the slow and fast
+   full scales the same number of mismatch sigmas from their limits. The stretch row is met at
+   every corner, and every mismatch sample of both corners stays inside 175 to 325 kHz.
+
+   ======  ==========  ============  ==========  ===============  ============  =============
+   Corner  Bow before  Residual bow  Full scale  Sigma, 30        Margin        Margin in
+                                                 samples                        sigmas
+   ======  ==========  ============  ==========  ===============  ============  =============
+   tt      0.48%       -0.029%       235.3 kHz   1.91 kHz
+   slow    0.75%       +0.243%       316.6 kHz   2.79 kHz         8.4 kHz       3.01 under
+                                                 (0.88%)          (2.58%)       325 kHz
+   fast    0.26%       -0.246%       179.0 kHz   1.33 kHz         4.0 kHz       3.03 over
+                                                 (0.74%)          (2.30%)       175 kHz
+   ======  ==========  ============  ==========  ===============  ============  =============
+
+   Measured with `signoff sim signoff/vfc.toml linearity fullscale --corner tt,slow,fast -j 3`
+   on 2026-12-23. The residual's sign is that of the largest deviation from the end-point line,
+   so slow is still under-compensated and fast over-compensated. The compensation removes the
+   same fraction at every corner, so the 0.49% between the slow and fast bows, which comes from
+   the comparators' delay spread over the corners, remains. No single r leaves less than half
+   of it (about 0.245%) at both ends.
