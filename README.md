@@ -13,9 +13,20 @@ resistor divider. The period is 2*C*(VDD/3)/I, so
 
     f = 3*VIN / (2*R*C*VDD)
 
-R*C is centred on the extracted comparators and divider, with the ramp's own wiring, so the
-typical full scale sits near 236 kHz and the slow and fast corners keep equal margins inside
-250 kHz +-30%.
+The comparators take 14 to 28 ns over the corners to reverse the current after a threshold
+crossing. Each reversal costs twice that delay td, which bows the transfer curve by about
+td*f_FS. To cancel most of it, the timing capacitor block places a 2.26 kOhm res_high_po resistor
+r between RAMP, which the comparators, the switches and the clamp see, and the MIM units. RAMP
+leads the capacitor by the capacitor's share of I*r, so each crossing comes early, and the period
+is
+
+    T = 2*C_ramp*(VHI - VLO)/I + 4*td - 4*r*C*C/C_ramp
+
+where C is the MIM units' capacitance and C_ramp adds RAMP's own capacitance to it. Because r
+tracks R, the compensation removes the same fraction of bow, about 0.5% of full scale, at every
+corner. R*C is centred on the extracted comparators and divider with the compensation in place,
+so the typical full scale sits near 235 kHz and the slow and fast corners keep equal margins
+inside 250 kHz +-30%.
 
 ```
  VIN --[opamp]--> pass NMOS --+-- R 200k --> VSS          (vi_converter)
@@ -26,7 +37,7 @@ typical full scale sits near 236 kHz and the slow and fast corners keep equal ma
                                |  DN (discharge) / DNB
    divider VHI -> comparator_hi -> RESET --+--> latch --> OUT (clock, to a flip-flop)
    divider VLO -> comparator_lo -> SET  ---+      |
-                               RAMP <------------- timing_cap
+                               RAMP <------------- timing_cap (r in series with the MIM units)
  IBIAS 10 uA --> bias --> NB, PB, NCAS, PCAS      EN --> every block
 ```
 
@@ -62,19 +73,24 @@ Headroom and stability involve no drawn block, so one run gives both columns.
 
 | Row | Limit | tt, schematic / extracted | slow, schematic / extracted | fast, schematic / extracted |
 |---|---|---|---|---|
-| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 119.4 / 118.9 kHz | | |
-| function, VIN/VDD = 1/6 | 75 to 175 kHz | 119.4 / 118.9 kHz | 161.8 / 160.9 kHz | 90.4 / 90.0 kHz |
-| nonlinearity, endpoint fit | at most 1% | 0.41 / 0.48% | 0.66 / 0.75% | 0.16 / 0.26% |
-| nonlinearity_stretch | at most 0.3% (stretch) | 0.41 / 0.48% | 0.66 / 0.75% | 0.16 / 0.26% |
-| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.034 / 0.035% | 0.075 / 0.078% | 0.014 / 0.009% |
-| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz | 236.8 / 235.3 kHz | 319.2 / 316.8 kHz | 179.9 / 179.0 kHz |
-| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.73 / 0.80% | | |
-| period_jitter, estimated from .noise | at most 4 ns | 2.14 / 1.96 ns | | |
-| first_edge, worst of full scale and VDD/150 | at most 5 periods | 1.76 / 1.76 | 1.26 / 1.26 | 2.50 / 2.51 |
-| supply_current, full scale | at most 170 uA | 81.8 / 81.9 uA | | |
+| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 118.2 / 117.6 kHz | | |
+| function, VIN/VDD = 1/6 | 75 to 175 kHz | 118.2 / 117.6 kHz | 160.0 / 159.1 kHz | 89.4 / 89.1 kHz |
+| nonlinearity, endpoint fit | at most 1% | 0.10 / 0.03% | 0.15 / 0.24% | 0.32 / 0.25% |
+| nonlinearity_stretch | at most 0.3% (stretch), extracted | 0.10 / 0.03% | 0.15 / 0.24% | 0.32 / 0.25% |
+| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.035 / 0.037% | 0.076 / 0.080% | 0.015 / 0.010% |
+| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz | 236.8 / 235.3 kHz | 319.1 / 316.6 kHz | 180.0 / 179.0 kHz |
+| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.74 / 0.81% | | |
+| period_jitter, estimated from .noise | at most 4 ns | 2.16 / 1.99 ns | | |
+| first_edge, worst of full scale and VDD/150 | at most 5 periods | 1.78 / 1.78 | 1.27 / 1.27 | 2.53 / 2.53 |
+| supply_current, full scale | at most 170 uA | 81.8 / 81.8 uA | | |
 | pass_saturation, VDS - VDSAT | at least 0 mV | 417 mV | 181 mV | 672 mV |
 | vi_loop_phase_margin | at least 45 deg | 71.1 deg | 66.5 deg | 74.7 deg |
 | model_agreement | at most 2% | not built | | |
+
+The delay compensation is sized on the extracted blocks, whose comparators are slower than
+their schematics, so on the schematic it over-corrects at fast (0.32%). The stretch row is judged
+extracted and is met at every corner. The attempt and its sizing are recorded under "Attempts
+at the stretch nonlinearity" in the design failures.
 
 The corners are those of the specification's sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 res and cap low) and fast (ff, 1.98 V, 70 C, res and cap high). Rows that the specification sets at
@@ -84,19 +100,22 @@ IBIAS diode's 10 uA.
 
 ### Full-scale margins
 
-Full scale was re-centred on the extracted blocks by sizing the eight MIM units at 24.94 um, so
-that the slow and fast corners sit the same number of mismatch sigmas inside the window.
-Extracted, the slow corner's 316.8 kHz is 2.52% under 325 kHz and the fast corner's
-179.0 kHz is 2.29% over 175 kHz. `make mismatch-corners` runs fullscale with 30 mismatch
-samples at the slow and fast corners (fixed seeds, drawn blocks extracted, 2026-12-23):
+The delay compensation raises every full scale by about 2%, so full scale was re-centred with it
+in place by sizing the eight MIM units at 25.19 um (24.94 um without it). The slow and fast
+corners then sit the same number of mismatch sigmas inside the window. Extracted, the slow
+corner's 316.6 kHz is 2.58% under 325 kHz and the fast corner's 179.0 kHz is 2.30% over
+175 kHz. `make mismatch-corners` runs fullscale with 30 mismatch samples at the slow and fast
+corners (fixed seeds, drawn blocks extracted). The figures below come from the same bench and
+samples in `signoff sim signoff/vfc.toml linearity fullscale --corner tt,slow,fast -j 3` on
+2026-12-23:
 
 | Corner | Nominal | 30 samples | Sigma | Margin to the limit |
 |---|---|---|---|---|
-| slow | 316.8 kHz | 310.5 to 322.5 kHz | 2.74 kHz (0.86%) | 8.2 kHz under 325 kHz, 3.0 sigma |
-| fast | 179.0 kHz | 176.0 to 181.6 kHz | 1.31 kHz (0.73%) | 4.0 kHz over 175 kHz, 3.1 sigma |
+| slow | 316.6 kHz | 310.1 to 322.4 kHz | 2.79 kHz (0.88%) | 8.4 kHz under 325 kHz, 3.0 sigma |
+| fast | 179.0 kHz | 176.0 to 181.7 kHz | 1.33 kHz (0.74%) | 4.0 kHz over 175 kHz, 3.0 sigma |
 
-Every sample of both corners is inside the window. Centred in percent instead (2.37% and 2.44%),
-the slow corner kept only 2.8 sigma, because its spread is the wider.
+Every sample of both corners is inside the window. Centred in percent instead, the slow corner
+would keep fewer sigmas, because its spread is the wider.
 
 ### Drawn blocks
 
