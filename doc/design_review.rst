@@ -134,3 +134,35 @@ with the fixes that are now in the circuit and benches.
      - Minor
      - Both are columns of the crossings table, and the fullscale bench prints FB's step.
      - `make crossings`, fullscale bench
+
+Review of the revised plan
+--------------------------
+
+The revised plan (ramp wiring, re-centring, drawn blocks, crossings and delay compensation) was
+reviewed again by arithmetic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - Slow corner: a compensation td_c = r*C follows R*C, so it removes the same fraction of
+       bow at every corner. Against bows of 0.69%, 0.44% and 0.22% (slow, tt, fast), a single
+       size leaves about +-0.24%, and extraction widens the spread.
+     - Serious (stretch row)
+     - r is sized from the extracted slow and fast bows, and the residual bow is printed at
+       every corner. With 2.26 kOhm the extracted residuals are +0.243% at slow, -0.029% at tt
+       and -0.246% at fast, inside the stretch row's 0.3%.
+     - linearity bench at every corner, attempts recorded in the design failures
+   * - DR-16
+     - Slow corner: the compensation shortens every period by 4*r*C, so full scale rises by
+       about 2% everywhere and the slow margin falls to about one sigma.
+     - Minor
+     - The compensation lands with MIM units of 25.19 um in place of 24.94 um, which leaves
+       3.0 sigma at both slow and fast.
+     - fullscale with 30 samples at slow and fast, both margins printed in the README
