@@ -150,7 +150,7 @@ centroid falls on the row's centre, with the enable switch beside it. The pictur
 benches at the locked corners and at the crossings that the specification's ranges allow (ss and
 ff at each supply and temperature extreme against the passives, sf and fs at 1.62 V, and tt with
 each passive extreme), and writes the generated table doc/crossings.rst. Every row that those
-benches carry is met at every crossing. The highest full scale is 317.6 kHz at ss, 1.98 V, 0 C,
+benches carry is met at every crossing. The highest full scale is 317.5 kHz at ss, 1.98 V, 0 C,
 passives low, and the lowest phase margin is 58.4 degrees at fs, 1.62 V, 70 C. Every pair, tail,
 cascode and the pass device keeps at least 50 mV over VDSAT except one, which stays in
 `signoff/pending`: the current source's PMOS unit keeps 32 mV at the ramp's top at ss, 1.98 V,
