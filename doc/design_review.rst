@@ -92,8 +92,8 @@ with the fixes that are now in the circuit and benches.
      - The ramp current's noise is taken in both DN states, from 10 Hz, and each ramp sums its
        own state's noise over half a period. Each comparator's input-referred noise is weighted
        by a window of its measured delay at full-scale slope, a noise bandwidth of 1/(2*td).
-       The estimate is now 1.96 ns at tt with the drawn blocks extracted, and a transient with
-       1 mV of seeded noise on each threshold measured 7.79 ns against 8.46 ns predicted.
+       The estimate is now 1.99 ns at tt with the drawn blocks extracted, and a transient with
+       1 mV of seeded noise on each threshold measured 8.05 ns against 8.64 ns predicted.
      - unit tests of the weighting (a dropped ramp, a factor of 2 in the window), jitter bench,
        `make jitter-check`
    * - DR-10
@@ -107,8 +107,9 @@ with the fixes that are now in the circuit and benches.
      - Slow and fast full scale sat 2.5 and 3.1 mismatch sigma inside their limits.
      - Serious
      - Re-centred on the extracted blocks so that both ends sit the same number of sigmas
-       inside the window. With 30 samples the margins are 3.0 sigma at slow (sigma 0.86%) and
-       3.1 sigma at fast (0.73%), and every sample is inside the window. No limit moved.
+       inside the window. With 30 samples and the delay compensation in place the margins are
+       3.01 sigma at slow (sigma 0.88%) and 3.03 sigma at fast (0.74%), and every sample is
+       inside the window. No limit moved.
      - `make mismatch-corners` (fullscale, 30 samples at slow and fast)
    * - DR-12
      - sf, 1.62 V, 0 C, passives low left the pass device 40 mV, and fs, 1.62 V, 70 C left

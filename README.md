@@ -172,10 +172,10 @@ formula at the measured slope:
 
 | Injected rms, VHI / VLO | Slope | Measured period spread | Predicted | Error |
 |---|---|---|---|---|
-| 0 / 0 mV | 0.289 mV/ns | 0.008 ns | 0 ns | numerical floor |
-| 1.00 / 0.99 mV | 0.289 mV/ns | 7.79 ns | 8.46 ns | 8.0% |
+| 0 / 0 mV | 0.283 mV/ns | 0.007 ns | 0 ns | numerical floor |
+| 1.00 / 0.99 mV | 0.283 mV/ns | 8.05 ns | 8.64 ns | 6.8% |
 
-The estimate reads 8.0% high, inside the 20% that the design review asks of it. The run covers
+The estimate reads 6.8% high, inside the 20% that the design review asks of it. The run covers
 about 117 periods at full scale, tt, with the drawn blocks extracted (`make jitter-check`
 on 2026-12-23). The check covers the estimate's threshold terms and their weighting. It does not
 cover the noise bandwidth of the comparators or the current term, which the estimate takes from
