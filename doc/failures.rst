@@ -167,3 +167,7 @@ Attempt 1, a resistor in series with the timing capacitor (kept, meets the stret
    same fraction at every corner, so the 0.49% between the slow and fast bows, which comes from
    the comparators' delay spread over the corners, remains. No single r leaves less than half
    of it (about 0.245%) at both ends.
+
+   Every binding row is still met at tt, slow and fast with the compensation in place. `signoff
+   run signoff/vfc.toml -j 3` on 2026-12-23 ends SIGNOFF OPEN, with the model's agreement row
+   as its only open item, and `make crossings` finds no new miss.
