@@ -150,7 +150,7 @@ centroid falls on the row's centre, with the enable switch beside it. The pictur
 benches at the locked corners and at the crossings that the specification's ranges allow (ss and
 ff at each supply and temperature extreme against the passives, sf and fs at 1.62 V, and tt with
 each passive extreme), and writes the generated table doc/crossings.rst. Every row that those
-benches carry is met at every crossing. The highest full scale is 317.6 kHz at ss, 1.98 V, 0 C,
+benches carry is met at every crossing. The highest full scale is 317.5 kHz at ss, 1.98 V, 0 C,
 passives low, and the lowest phase margin is 58.4 degrees at fs, 1.62 V, 70 C. Every pair, tail,
 cascode and the pass device keeps at least 50 mV over VDSAT except one, which stays in
 `signoff/pending`: the current source's PMOS unit keeps 32 mV at the ramp's top at ss, 1.98 V,
@@ -172,10 +172,10 @@ formula at the measured slope:
 
 | Injected rms, VHI / VLO | Slope | Measured period spread | Predicted | Error |
 |---|---|---|---|---|
-| 0 / 0 mV | 0.289 mV/ns | 0.008 ns | 0 ns | numerical floor |
-| 1.00 / 0.99 mV | 0.289 mV/ns | 7.79 ns | 8.46 ns | 8.0% |
+| 0 / 0 mV | 0.283 mV/ns | 0.007 ns | 0 ns | numerical floor |
+| 1.00 / 0.99 mV | 0.283 mV/ns | 8.05 ns | 8.64 ns | 6.8% |
 
-The estimate reads 8.0% high, inside the 20% that the design review asks of it. The run covers
+The estimate reads 6.8% high, inside the 20% that the design review asks of it. The run covers
 about 117 periods at full scale, tt, with the drawn blocks extracted (`make jitter-check`
 on 2026-12-23). The check covers the estimate's threshold terms and their weighting. It does not
 cover the noise bandwidth of the comparators or the current term, which the estimate takes from
