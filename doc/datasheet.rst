@@ -17,8 +17,15 @@ with +I and -I, and two comparators reverse the current when the ramp reaches VD
 
    f = 3*VIN / (2*R*C*VDD)
 
-The converter is not trimmed. R*C is centred on the extracted comparators and divider, so that
-the slow and fast corners keep equal margins inside the specification's 250 kHz +-30%.
+The comparators and the latch reverse the current some 20 to 28 ns after each threshold
+crossing, which would bow the transfer curve by about 0.25% to 0.75% of full scale. A
+2.26 kOhm res_high_po resistor in series with the MIM units, inside the timing capacitor
+block, makes each crossing come r*C early and removes about 0.5% of that bow at every
+corner, because r tracks R.
+
+The converter is not trimmed. R*C is centred on the extracted comparators and divider with
+the compensation in place, so that the slow and fast corners keep equal margins inside the
+specification's 250 kHz +-30%.
 
 Block diagram
 -------------
@@ -33,7 +40,7 @@ Block diagram
                                  |  DN (discharge) / DNB
      divider VHI -> comparator_hi -> RESET --+--> latch --> OUT
      divider VLO -> comparator_lo -> SET  ---+      |
-                                 RAMP <------------- timing_cap
+                                 RAMP <------------- timing_cap (r in series with the MIM units)
    IBIAS 10 uA --> bias --> NB, PB, NCAS, PCAS      EN --> every block
 
 The opamp holds the pass device's source at VIN, so the current in R is VIN/R, and the pass
@@ -110,9 +117,10 @@ Transfer function and linearity
 -------------------------------
 
 The loop delay from a threshold crossing to the current reversal adds four delays to every
-period, so the output falls below the ideal line more at high frequency than at low. The
-endpoint-fit error is therefore a bow with its peak near the middle of the range, largest at
-the slow corner, where the full scale is highest. The transistors are simulated at the five
+period, and the compensation takes off four times r*C. What remains is a bow with its peak
+near the middle of the range, which follows the comparators' delay spread over the corners:
+the slow corner is still under-compensated and the fast corner over-compensated, by about the
+same amount. The transistors are simulated at the five
 inputs that the specification names, and the errors-and-noise model fills in the curve between
 them from block simulations at the same corner.
 
@@ -130,8 +138,10 @@ them from block simulations at the same corner.
    (comparators and divider extracted, other blocks schematic) and the lines the model.
    Run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
 
-The stretch goal of 0.3% is not met. It needs the loop delay compensated, which this version
-of the converter does not do.
+The stretch goal of 0.3% is met at every corner, with the least margin at the fast corner.
+The model's own sweep of 101 inputs at the locked corners and at the crossings of process,
+supply, temperature and passives is in the model sweep table (`make model-sweep`), misses
+included.
 
 Full scale over temperature and supply
 --------------------------------------

@@ -17,10 +17,10 @@ The comparators take 14 to 28 ns over the corners to reverse the current after a
 crossing. Each reversal costs twice that delay td, which bows the transfer curve by about
 td*f_FS. To cancel most of it, the timing capacitor block places a 2.26 kOhm res_high_po resistor
 r between RAMP, which the comparators, the switches and the clamp see, and the MIM units. RAMP
-leads the capacitor by the capacitor's share of I*r, so each crossing comes early, and the period
-is
+leads the capacitor by the capacitor's share of I*r, I*r*C/C_ramp, while it moves at I/C_ramp,
+so each crossing comes r*C early, and the period is
 
-    T = 2*C_ramp*(VHI - VLO)/I + 4*td - 4*r*C*C/C_ramp
+    T = 2*C_ramp*(VHI - VLO)/I + 4*td - 4*r*C
 
 where C is the MIM units' capacitance and C_ramp adds RAMP's own capacitance to it. Because r
 tracks R, the compensation removes the same fraction of bow, about 0.5% of full scale, at every
@@ -85,7 +85,7 @@ Headroom and stability involve no drawn block, so one run gives both columns.
 | supply_current, full scale | at most 170 uA | 81.8 / 81.8 uA | | |
 | pass_saturation, VDS - VDSAT | at least 0 mV | 417 mV | 181 mV | 672 mV |
 | vi_loop_phase_margin | at least 45 deg | 71.1 deg | 66.5 deg | 74.7 deg |
-| model_agreement | at most 2% | not built | | |
+| model_agreement, model against transistors at full scale | at most 2% | 0.25% | 0.39% | 0.23% |
 
 The delay compensation is sized on the extracted blocks, whose comparators are slower than
 their schematics, so on the schematic it over-corrects at fast (0.32%). The stretch row is judged
@@ -181,6 +181,54 @@ on 2026-12-23). The check covers the estimate's threshold terms and their weight
 cover the noise bandwidth of the comparators or the current term, which the estimate takes from
 .noise alone.
 
+### Errors-and-noise model
+
+`vfc/model.py` predicts the converter from the physics of its loop. Each comparator trips at
+V_high = tap_high*VDD + Vos_high or V_low = tap_low*VDD - Vos_low, the ramp currents are
+k(I_ref)*I_ref with I_ref = (VIN - e(VIN))/R, and the period is
+
+    T = C_ramp*integral(dV/I_charge) + C_ramp*integral(dV/I_discharge)
+        + td_high*(1 + Ic/Id) + td_low*(1 + Id/Ic)
+
+where each integral runs from V_low to V_high over the current's change with the ramp level, and
+td is the comparator's delay at its own ramp slope plus the latch and switches' reversal, less
+the compensation r*C. The model bench (`model` in `signoff/vfc.toml`) runs these block decks at
+each corner through the sign-off's header and netlist, so the drawn blocks are extracted, and
+types in no parameter:
+
+| Deck | Gives |
+|---|---|
+| `benches/model/currents.sp` | R, the V-I error against VIN, and the source and sink mirror ratios against current at VDD/3, VDD/2 and 2*VDD/3 |
+| `benches/model/ramp_load.sp` | the ramp capacitance with every ramp load in both switch states, the divider taps, the timing capacitor and its series resistance |
+| `benches/model/comparators.sp` | each comparator's offset, and its delay from its trip point at the ramp slopes of seven inputs |
+| `benches/model/reversal.sp` | the latch and switches' reversal at two currents, timed from the ramp's fitted lines with both comparators tripping as in the loop, and FB's step |
+| `benches/jitter.sp` | each comparator's input noise and the ramp current's noise, for the jitter |
+| `benches/fullscale.sp` | the whole converter on transistors at full scale, for the agreement row |
+
+The model then predicts 101 inputs from VDD/150 to VDD/3 and writes them to `model_curve.csv`
+in its run folder. The figures below are model figures from the model bench in the same
+`signoff run` as the results table (2026-12-23), except the transistors' full scale:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Full scale, model | 235.87 kHz | 317.88 kHz | 179.45 kHz |
+| Full scale, transistors | 235.28 kHz | 316.63 kHz | 179.04 kHz |
+| Agreement, model_agreement | 0.25% | 0.39% | 0.23% |
+| Nonlinearity, 101 inputs / the specification's 5 | 0.065 / 0.061% | 0.210 / 0.209% | 0.287 / 0.284% |
+| Ratiometric error, VIN/VDD = 1/4 | 0.028% | 0.022% | 0.024% |
+| Period jitter, estimated from .noise | 1.99 ns | 1.40 ns | 3.12 ns |
+| Ramp capacitance | 10.61 pF | 9.40 pF | 11.88 pF |
+| Comparator delay at full-scale slope, high / low | 21.6 / 25.3 ns | 21.5 / 26.9 ns | 18.3 / 21.3 ns |
+| Latch and switch reversal, top / bottom | 1.9 / -0.8 ns | 1.8 / -0.5 ns | 2.2 / -0.2 ns |
+| Compensation r*C | 23.2 ns | 17.1 ns | 30.7 ns |
+| FB step at each reversal | 5.6 mV | 7.6 mV | 4.1 mV |
+
+The model reads the compensated bow within 0.04% of the transistors at each corner (0.03%,
+0.24% and 0.25% on the linearity bench). Its ratiometric error holds the delays and offsets in
+seconds and volts while VDD moves, so it is an estimate of that row, not a simulation of it.
+`make model-sweep` runs the same bench at the crossings
+as well and writes `doc/model_sweep.rst`, misses included.
+
 ## Getting started
 
 You need these on the machine:
@@ -205,7 +253,7 @@ environment in `build/venv` and prints `signoff/pending`. A whole run takes abou
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, and `make test` passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
-The converter's configuration ends `SIGNOFF OPEN` until the model is built.
+Every configuration in `signoff/` now ends `SIGNOFF PASS`.
 
 These make targets run outside CI and record their results:
 
@@ -216,6 +264,8 @@ These make targets run outside CI and record their results:
 | `make crossings` | the block benches at the locked corners and the crossings | `doc/crossings.rst` |
 | `make mismatch-corners` | fullscale with 30 mismatch samples at slow and fast | `build/mismatch-corners.log`, quoted above |
 | `make jitter-check` | the converter with seeded threshold noise | `build/jitter-check.log`, quoted above |
+| `make model-sweep` | the model bench at the locked corners and the crossings | `doc/model_sweep.rst` |
+| `make datasheet` | the datasheet's runs, then its plots and characteristics table (needs a `make test` first) | `doc/datasheet_*.png`, `doc/characteristics.rst` |
 
 While you work on one bench, run it alone at one corner:
 
@@ -228,15 +278,19 @@ While you work on one bench, run it alone at one corner:
 | `circuit/` | one SPICE subcircuit a block, and the top level `vfc.spice` that connects them and carries the ramp's wire estimate |
 | `layout/` | one Magic Tcl script a drawn block |
 | `benches/` | ngspice decks, one a row family, plus the block benches |
+| `benches/model/` | the block decks that the model bench runs at each corner |
 | `benches/fixture.spice` | the converter with its bench drive: VIN through 1 kOhm, EN from a kit inverter, IBIAS from 10 uA at VDD, OUT clocking a toggle flip-flop and 20 fF |
-| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`), the crossings table and the layout pictures |
+| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`), the errors-and-noise model (`model.py`) and its bench (`model_bench.py`), and the generators of the crossings table, the model sweep, the datasheet's plots and the layout pictures |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs they read, and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations that only make targets run (crossings, jitter check) |
-| `doc/` | the design review table, the design failures, the crossings table and the layout pictures |
+| `doc/` | the datasheet (`datasheet.rst`), the design review table, the design failures, the generated crossings, model sweep and characteristics tables, the plots and the layout pictures |
 
-Two faults are planted. `tests/faults/source_unit_narrow.patch` leaves the current source's PMOS
+Three faults are planted. `tests/faults/source_unit_narrow.patch` leaves the current source's PMOS
 unit at half the width of the other REFP mirror units, and the converter's sign-off checks that
-function_typical fails. `tests/faults/divider_short_unit.patch` draws one unit of the divider's
+function_typical fails. `tests/faults/timing_cap_unit_typo.patch` types one MIM unit 15.19 um
+square in place of 25.19 um. It moves the model's ramp capacitance from 10.61 to 9.79 pF at tt
+(9.40 to 8.68 pF at slow) and the slow corner's full scale on transistors from 316.6 to
+342.0 kHz, and the converter's sign-off checks that fullscale_frequency fails. `tests/faults/divider_short_unit.patch` draws one unit of the divider's
 upper segment 30 um long in place of 41.35 um, and the divider's sign-off checks that both LVS and
 divider_tap_error fail. This IP has no synthesised logic, so no logic fault applies.
