@@ -168,6 +168,34 @@ Attempt 1, a resistor in series with the timing capacitor (kept, meets the stret
    the comparators' delay spread over the corners, remains. No single r leaves less than half
    of it (about 0.245%) at both ends.
 
-   Every binding row is still met at tt, slow and fast with the compensation in place. `signoff
-   run signoff/vfc.toml -j 3` on 2026-12-23 ends SIGNOFF OPEN, with the model's agreement row
-   as its only open item, and `make crossings` finds no new miss.
+   Every binding row is still met at tt, slow and fast with the compensation in place, and
+   `make crossings` finds no new miss. Before the model bench landed, `signoff run
+   signoff/vfc.toml -j 3` ended SIGNOFF OPEN with the model's agreement row as its only open
+   item. With the model in place, `signoff run signoff/vfc.toml` on 2026-12-23 ends SIGNOFF PASS.
+
+Errors-and-noise model
+----------------------
+
+Reversal bench with idle comparators
+   The first reversal deck turned the ramp inside the window, so neither comparator tripped,
+   and FB moved by only 0.05 mV at each reversal against 5 to 10 mV in the converter. The
+   comparators' switching on the shared bias lines is what kicks the V-I loop. The deck now
+   turns the ramp one measured comparator delay after each crossing, so both comparators trip
+   as they do in the loop, and FB steps by 5.6, 7.6 and 4.1 mV (tt, slow, fast). The model's
+   agreement moved by at most 0.03%.
+
+Compensation read as a negative reversal
+   With the series resistor in place the reversal deck read the latch and switches at -21 to
+   -31 ns, because RAMP's fitted lines meet r*C early. The model now takes r and C from the
+   timing capacitor alone and keeps the compensation as its own term, and the latch and
+   switches read 1.8 to 2.2 ns at the top turn.
+
+Comparator faults that no row caught by value
+   Two slips in comparator_hi were tried as the fault that moves a model figure: the gain-stage
+   load drawn at w=4 (10 uA in place of 5 uA) and the gain device at twice its length. In the
+   converter the first raised the model's upper comparator delay at tt only from 21.5 to
+   22.2 ns and its offset by 2.3 mV, and the linearity bench read 0.50, 0.84 and 0.29%
+   (tt, slow, fast), inside 1%. At the slow corner the comparator then had no DC trip point
+   within 20 mV, so the block row and the model bench failed there for want of a value rather
+   than on a figure. The planted fault is a typed MIM unit instead, which fullscale_frequency
+   catches by value. Both comparator runs were `signoff sim` on a patched copy on 2026-12-23.
