@@ -11,7 +11,7 @@ venb ENBSRC 0 pulse({vdd} 0 0.5u 2n 2n 1 2)
 xfix VDD 0 VBENCH VINSRC ENBSRC OUT Q vfc_fixture
 
 .save v(OUT) v(VDD) i(vdd)
-.tran 5n 36u 0 10n
+.tran 5n 44u 0 10n
 
 .control
 run

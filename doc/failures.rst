@@ -173,6 +173,13 @@ Attempt 1, a resistor in series with the timing capacitor (kept, meets the stret
    signoff/vfc.toml -j 3` ended SIGNOFF OPEN with the model's agreement row as its only open
    item. With the model in place, `signoff run signoff/vfc.toml` on 2026-12-23 ends SIGNOFF PASS.
 
+Supply bench too short at the fast corner
+   The supply bench averaged i(vdd) between OUT's second and sixth rising edges within 36 us,
+   and at the fast corner's 179 kHz the sixth edge comes at about 38.6 us, so the bench gave no
+   value there. It now runs for 44 us. The row is set at the typical corner, where the figure
+   stays 81.8 uA; the bench reads 80.5 uA at slow and 87.0 uA at fast (`signoff sim
+   signoff/vfc.toml supply --corner tt,slow,fast`, 2026-12-23).
+
 Errors-and-noise model
 ----------------------
 
