@@ -138,11 +138,8 @@ def describe_sweep(sweep):
 
 def model_slope(parameters):
     """The model's rising ramp slope at the upper threshold, at full scale, in V/s."""
-    vdd = parameters.vdd
-    levels = np.array(model.LEVELS) * vdd
-    charge, _ = model.ramp_currents(parameters, model.FULL_SCALE * vdd)
-    high, _ = model.thresholds(parameters, vdd)
-    return float(model.current_at(levels, charge, high)) / parameters.capacitance
+    charge_high, _, _, _ = model.turn_currents(parameters, model.FULL_SCALE * parameters.vdd)
+    return float(charge_high) / parameters.capacitance
 
 
 # compute from the figures

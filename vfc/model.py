@@ -115,6 +115,16 @@ def current_at(level_voltages, currents, voltage):
     return np.polyval(np.polyfit(level_voltages, currents, len(level_voltages) - 1), voltage)
 
 
+def turn_currents(parameters, vin, vdd=None):
+    """I_charge and I_discharge where the ramp turns: (Ic at V_high, Id at V_high, Ic at V_low, Id at V_low)."""
+    vdd = parameters.vdd if vdd is None else vdd
+    levels = np.array(LEVELS) * vdd
+    charge, discharge = ramp_currents(parameters, vin)
+    high, low = thresholds(parameters, vdd)
+    return (current_at(levels, charge, high), current_at(levels, discharge, high),
+            current_at(levels, charge, low), current_at(levels, discharge, low))
+
+
 def ramp_time(capacitance, low, high, level_voltages, currents, points=64):
     """t = C * integral of dV / I(V) from the lower to the upper threshold."""
     voltage = np.linspace(low, high, points)
@@ -151,8 +161,7 @@ def period(parameters, vin, vdd=None):
     high, low = thresholds(parameters, vdd)
     if not low < high:
         raise MeasurementError("the thresholds cross")
-    charge_high, discharge_high = current_at(levels, charge, high), current_at(levels, discharge, high)
-    charge_low, discharge_low = current_at(levels, charge, low), current_at(levels, discharge, low)
+    charge_high, discharge_high, charge_low, discharge_low = turn_currents(parameters, vin, vdd)
     delay_high, delay_low = loop_delays(parameters, charge_high, discharge_low)
     ramps = ramp_time(parameters.capacitance, low, high, levels, charge) + \
         ramp_time(parameters.capacitance, low, high, levels, discharge)

@@ -208,8 +208,9 @@ def reversal_timing(parameters, ratio):
     levels = np.array(model.LEVELS) * vdd
     charge, discharge = model.ramp_currents(parameters, ratio * vdd)
     high, low = model.thresholds(parameters, vdd)
-    rising = model.current_at(levels, charge, high) / parameters.capacitance
-    falling = model.current_at(levels, discharge, low) / parameters.capacitance
+    charge_high, _, _, discharge_low = model.turn_currents(parameters, ratio * vdd)
+    rising = charge_high / parameters.capacitance
+    falling = discharge_low / parameters.capacitance
     start = parameters.tap_low * vdd
     half_time = model.ramp_time(parameters.capacitance, low, high, levels, charge)
     delay_high = parameters.comparator_delay_high(rising)
@@ -244,12 +245,10 @@ def measure_blocks(corner):
 
     # time each comparator at the slopes that it meets
     rising, falling, delay_high, delay_low, offsets = [], [], [], [], []
-    levels = np.array(model.LEVELS) * vdd
     for ratio in DELAY_RATIOS:
-        charge, discharge = model.ramp_currents(static, ratio * vdd)
-        high, low = model.thresholds(static, vdd)
-        rising.append(model.current_at(levels, charge, high) / capacitance)
-        falling.append(model.current_at(levels, discharge, low) / capacitance)
+        charge_high, _, _, discharge_low = model.turn_currents(static, ratio * vdd)
+        rising.append(charge_high / capacitance)
+        falling.append(discharge_low / capacitance)
         (folder / "comparator_slope.spice").write_text(f".param slope_hi={rising[-1]:.6g} slope_lo={falling[-1]:.6g}\n")
         figures = corner.simulate(BENCHES / "model" / "comparators.sp", f"comparators_{len(rising)}")
         high_ns, low_ns, high_mv, low_mv = need(figures, ["td_hi_ns", "td_lo_ns", "offset_hi_mv", "offset_lo_mv"],
@@ -272,10 +271,9 @@ def measure_blocks(corner):
         corner.simulate(BENCHES / "model" / "reversal.sp", f"reversal_{len(top) + 1}")
         top_delay, bottom_delay, step = read_reversal(folder, vdd, timing["half_time"])
         (folder / "reversal").rename(folder / f"reversal_{len(top) + 1}.dat")
-        charge, discharge = model.ramp_currents(timed, ratio * vdd)
-        high, low = model.thresholds(timed, vdd)
-        top_current.append(model.current_at(levels, charge, high))
-        bottom_current.append(model.current_at(levels, discharge, low))
+        charge_high, _, _, discharge_low = model.turn_currents(timed, ratio * vdd)
+        top_current.append(charge_high)
+        bottom_current.append(discharge_low)
         # the ramp's corner comes r*C early by the compensation; keep the latch and switches' share
         top.append(top_delay + compensation)
         bottom.append(bottom_delay + compensation)
@@ -297,12 +295,9 @@ def model_jitter(corner, parameters):
     """Period jitter at full scale from the blocks' .noise, with the model's delays and slope."""
     figures = corner.simulate(BENCHES / "jitter.sp", "jitter")
     need(figures, ["td_hi_ns", "td_lo_ns"], "jitter")
-    vdd = parameters.vdd
-    levels = np.array(model.LEVELS) * vdd
-    charge, discharge = model.ramp_currents(parameters, model.FULL_SCALE * vdd)
-    high, low = model.thresholds(parameters, vdd)
-    charge_high = model.current_at(levels, charge, high)
-    discharge_low = model.current_at(levels, discharge, low)
+    full = model.FULL_SCALE * parameters.vdd
+    charge, _ = model.ramp_currents(parameters, full)
+    charge_high, _, _, discharge_low = model.turn_currents(parameters, full)
     slope = charge_high / parameters.capacitance
     delays = {"hi": parameters.comparator_delay_high(slope),
               "lo": parameters.comparator_delay_low(discharge_low / parameters.capacitance)}
@@ -316,7 +311,7 @@ def model_jitter(corner, parameters):
         raise measure.MeasurementError("charge and discharge spectra have different frequencies")
     current_term = measure.current_noise_jitter(
         charge_frequency, charge_noise / SENSE_VOLTS_PER_AMP, discharge_noise / SENSE_VOLTS_PER_AMP,
-        model.period(parameters, model.FULL_SCALE * vdd), charge[1])
+        model.period(parameters, full), charge[1])
     return model.jitter(sigma["hi"], sigma["lo"], slope, current_term), sigma, current_term
 
 
@@ -412,12 +407,8 @@ def read_parameters(path):
 def report(corner, parameters, extra, transistor):
     """Print the model's figures and its agreement with the transistors."""
     vdd = parameters.vdd
-    levels = np.array(model.LEVELS) * vdd
     full = model.FULL_SCALE * vdd
-    charge, discharge = model.ramp_currents(parameters, full)
-    high, low = model.thresholds(parameters, vdd)
-    charge_high = model.current_at(levels, charge, high)
-    discharge_low = model.current_at(levels, discharge, low)
+    charge_high, _, _, discharge_low = model.turn_currents(parameters, full)
     delay_high, delay_low = model.loop_delays(parameters, charge_high, discharge_low)
     predicted = model.frequency(parameters, model.FULL_SCALE)
 
