@@ -16,6 +16,7 @@ from .crossings import parse_sweeps, spice_number
 from .layout_picture import note
 from .measure import MeasurementError, crossings, first_edge_periods, nominal_frequency, read_wrdata
 from .model_bench import read_curve, read_parameters
+from .post import read_ratios
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -373,13 +374,7 @@ def linearity_data(run):
     curves, points = {}, {}
     for corner in CORNERS:
         curves[corner] = read_curve(run.case("model", corner) / "model_curve.csv")
-        ratios_path = run.case("linearity", corner) / "linearity.ratios"
-        if not ratios_path.is_file():
-            raise MeasurementError(f"{ratios_path}: no such file")
-        try:
-            ratios = np.array([float(field) for field in ratios_path.read_text().split()])
-        except ValueError as error:
-            raise MeasurementError(f"{ratios_path}: {error}") from None
+        ratios = np.array(read_ratios(run.case("linearity", corner) / "linearity.ratios"))
         frequencies = np.array([run.figure("linearity", corner, f"freq{index}_khz") * 1e3
                                 for index in range(1, len(ratios) + 1)])
         errors = model.endpoint_error(ratios, frequencies)
