@@ -11,9 +11,9 @@ ib VDD IBIAS 10u
 ren VDD EN 1k
 xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 
-* feed the full-scale signal current into a REFP diode
-iin REFP 0 3u
-xrefp REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* feed the full-scale signal current into REFP
+* Both copies below hold a REFP reference unit, so the pin takes twice the signal current.
+iin REFP 0 6u
 
 * hold the ramp of a static copy at a fraction of VDD, direction through 1 kOhm
 eramp RAMPS 0 VDD 0 0.3333333
@@ -88,7 +88,7 @@ print i_source_ua i_sink_ua mismatch_pct source_rout_error_pct sink_rout_error_p
 
 * compare source and sink at 600 nA and 60 nA, ramp at VDD/2
 alter eramp gain=0.5
-alter iin dc=600n
+alter iin dc=1.2u
 op
 let current = -i(eramp)
 set snk_600n = $&current
@@ -97,7 +97,7 @@ alter ednb gain=0
 op
 let current = i(eramp)
 set src_600n = $&current
-alter iin dc=60n
+alter iin dc=120n
 op
 let current = i(eramp)
 set src_60n = $&current
@@ -111,7 +111,7 @@ let snk_600n = $snk_600n
 let mismatch_600na_pct = abs(200*(src_600n - snk_600n)/(src_600n + snk_600n))
 let mismatch_60na_pct = abs(200*(src_60n - snk_60n)/(src_60n + snk_60n))
 print mismatch_600na_pct mismatch_60na_pct
-alter iin dc=3u
+alter iin dc=6u
 
 * time the reversals and the OUT edges
 tran 0.05n 600n

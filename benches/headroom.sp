@@ -18,7 +18,7 @@ rin VINS VIN 1k
 
 * V-I loop
 xamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
-xvi VDD 0 GATE FB REFP PCAS EN vi_converter
+xvi VDD 0 GATE FB REFP EN vi_converter
 
 * current source on REFP, its ramp held past a threshold through 1 kOhm
 * The overshoot allows 50 ns of loop delay at the slow corner's 0.36 mV/ns full-scale slope.

@@ -25,7 +25,7 @@ ibias VDD IBIAS 10u
 * converter with noisy thresholds
 xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
-xvi VDD 0 GATE FB REFP PCAS EN vi_converter
+xvi VDD 0 GATE FB REFP EN vi_converter
 xdiv VDD 0 EN VHI VLO divider
 vnoisehi VHI VHINOISY trrandom(2 {hold} 37n {sigma} 0)
 vnoiselo VLO VLONOISY trrandom(2 {hold} 37n {sigma} 0)

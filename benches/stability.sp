@@ -2,6 +2,7 @@
 .include ../circuit/bias.spice
 .include ../circuit/opamp.spice
 .include ../circuit/vi_converter.spice
+.include ../circuit/current_source.spice
 
 * supply, bias current and enable
 vdd VDD 0 {vdd}
@@ -21,13 +22,16 @@ rin VINS VIN 1k
 xamp VDD 0 VIN SENSE GATE NB PB NCAS IBIAS EN opamp
 vprobe SENSE FB dc 0 ac 1
 iprobe 0 SENSE dc 0 ac 0
-xvi VDD 0 GATE FB REFP PCAS EN vi_converter
+xvi VDD 0 GATE FB REFP EN vi_converter
 
-* current_source load on REFP, two more mirror units and wiring
-vsink SINK 0 {vdd/2}
-xunit1 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xunit2 SINK REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
-cref REFP 0 50f
+* current source on REFP, charging a ramp held at VDD/2 through 1 kOhm
+vdn DNS 0 0
+rdn DNS DN 1k
+vdnb DNBS 0 {vdd}
+rdnb DNBS DNB 1k
+vramp RAMPS 0 {vdd/2}
+rramp RAMPS RAMP 1k
+xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
 
 .save v(SENSE) v(FB) i(vprobe)
 

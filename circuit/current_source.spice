@@ -1,6 +1,19 @@
 * Ramp current source and sink
 .subckt current_source VDD VSS REFP NCAS PCAS EN DN DNB RAMP
 
+* REFP reference, one signal-mirror unit under a low-voltage cascode
+* The cascode on PCAS sets the unit's VSD equal to that of the source and copy units, so
+* the mirror ratio stays flat from 54 nA to 3.3 uA. The unit's gate is the cascode's drain,
+* so REFP sits at VDD - VSG as a plain diode would and the pass device keeps its headroom.
+* W/L of 2 holds VSG under 1 V at sf, 1.62 V and 0 C, where a W/L of 1 left the pass
+* device 40 mV. L stays at 10 um, which sets the mirror's current mismatch.
+xref REFM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xrefcas REFP PCAS REFM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* hold REFP at VDD while EN is low
+* long and narrow, so its leakage stays well under the 54 nA minimum signal current
+xroff REFP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * PMOS source, signal unit and cascode
 * The unit's W/L of 2 keeps its VSDSAT near 0.2 V, and the wide cascode runs near weak
 * inversion, so both stay saturated up to a 1.10 V ramp top at 1.62 V.
@@ -49,6 +62,8 @@ xenable_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 
 xclamp RAMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * wire estimates
+cw_refp REFP VSS 5f
+cw_refm REFM VSS 5f
 cw_source_mid source_mid VSS 5f
 cw_source_out source_out VSS 5f
 cw_copy_mid copy_mid VSS 5f

@@ -6,7 +6,7 @@ xbias VDD VSS IBIAS EN NB PB NCAS PCAS bias
 
 * voltage to current
 xopamp VDD VSS VIN FB GATE NB PB NCAS IBIAS EN opamp
-xvi VDD VSS GATE FB REFP PCAS EN vi_converter
+xvi VDD VSS GATE FB REFP EN vi_converter
 
 * thresholds
 xdiv VDD VSS EN VHI VLO divider

@@ -15,7 +15,7 @@ vvin VINS 0 {vdd/3}
 rvin VINS VIN 1k
 xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
 vreturn VIRET 0 0
-xvi VDD VIRET GATE FB REFP PCAS EN vi_converter
+xvi VDD VIRET GATE FB REFP EN vi_converter
 
 * current source with DN set from the bench, RAMP held through a sense source
 vdn DNS 0 0

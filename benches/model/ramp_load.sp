@@ -20,7 +20,7 @@ xdiv VDD 0 EN VHI VLO divider
 vvin VINS 0 {vdd/3}
 rvin VINS VIN 1k
 xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
-xvi VDD 0 GATE FB REFP PCAS EN vi_converter
+xvi VDD 0 GATE FB REFP EN vi_converter
 vdn DNS 0 0
 rdn DNS DN 1k
 vdnb DNBS 0 {vdd}

@@ -22,7 +22,7 @@ xdiv VDD 0 EN VHI VLO divider
 vvin VINS 0 {ratio*vdd}
 rvin VINS VIN 1k
 xopamp VDD 0 VIN FB GATE NB PB NCAS IBIAS EN opamp
-xvi VDD 0 GATE FB REFP PCAS EN vi_converter
+xvi VDD 0 GATE FB REFP EN vi_converter
 
 * ramp with its converter loads, starting at start_level
 xsrc VDD 0 REFP NCAS PCAS EN DN DNB RAMP current_source
