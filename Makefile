@@ -46,14 +46,12 @@ pictures: layout
 
 # each block's shortest bench at the locked corners and the crossings, outside CI
 JOBS ?= 6
-CROSSING_BENCHES := headroom stability comparator current_source fullscale startup
+CROSSING_BENCHES := headroom comparator_headroom stability comparator current_source fullscale startup
 crossings:
 	@mkdir -p build
 	corners=$$($(PYTHON) -m vfc.crossings --corners); \
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 	  --corner $$corners --out build/crossings > build/crossings.log 2>&1; status=$$?; \
-	$(SIGNOFF) sim sweeps/crossings.toml comparator_headroom --schematic -j $(JOBS) \
-	  --corner $$corners --out build/crossings-schematic >> build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; \
 	$(PYTHON) -m vfc.crossings build/crossings.log doc/crossings.rst && exit $$status
 
