@@ -61,10 +61,10 @@ jitter-check:
 	$(SIGNOFF) sim sweeps/jitter_check.toml jitter_check --corner tt --at sigma=0,1m -j 2 \
 	  --out build/jitter-check 2>&1 | tee build/jitter-check.log
 
-# full scale under 30 mismatch samples at the slow and fast corners, outside CI
+# full scale under 30 mismatch samples at the slow and fast corners and the highest crossing, outside CI
 mismatch-corners:
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner slow,fast --samples 30 -j $(JOBS) \
+	$(SIGNOFF) sim sweeps/crossings.toml fullscale --corner slow,fast,ss_1v98_0c_plow --samples 30 -j $(JOBS) \
 	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
 
 # the model's 101-point curve and its agreement at the locked corners and the crossings, outside CI
