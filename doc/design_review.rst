@@ -167,3 +167,74 @@ reviewed again by arithmetic alone.
      - The compensation lands with MIM units of 25.19 um in place of 24.94 um, which leaves
        3.0 sigma at both slow and fast.
      - fullscale with 30 samples at slow and fast, both margins printed in the README
+
+Review of the drawn core and of the plan beyond the specification
+-----------------------------------------------------------------
+
+The landed design, with comparator_hi, comparator_lo and the divider extracted, was run again
+from a clean clone and held against runs that the project does not make (full scale at twelve
+corners, 30 mismatch samples at the highest crossing, eleven-point nonlinearity, recovery from
+overrange and EN toggles). No new fault was found in the landed work. The plan for drawing
+every block, the macro and the respiration code was then reviewed. The counter and the macro
+are not built yet, so DR-17 to DR-21 stay open and name the test that will cover each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - The Gray word is a combinational XOR of a binary count, or the timing constraints
+       declare the two clocks asynchronous. At 0x7FFF to 0x8000 a glitch sampled by clk_ref
+       flips Gray bit 14, and neither Icarus nor a zero-skew co-simulation shows it.
+     - Serious
+     - Open: the counter is not built. The Gray count will be a register in the vfc_clk
+       domain feeding a two-flop synchroniser, timed by a set_max_delay bound with no clock
+       groups, and the bench will check one changed bit per vfc_clk edge.
+     - Open. To be covered by the counter bench (RTL and gate level), the flow's slack rows
+       and a logic fault that combines the Gray word.
+   * - DR-18
+     - With vfc drawn, the model bench's own transistor run keeps the schematic top level and
+       a ramp wire estimate that is gone, so the model and its reference agree while both
+       miss the macro.
+     - Serious
+     - Open: the macro is not drawn. The model bench will list vfc in its cells and take the
+       ramp load from the macro's extraction.
+     - Open. To be covered by model_agreement against the extracted macro at every corner.
+   * - DR-19
+     - The duty-cycled supply figure left out the IBIAS diode, which stays on while EN is low
+       (10.3 uA at tt), so it read about 44 uA against 48.8 uA.
+     - Serious
+     - Open: the counter is not built. The figure will be I_off + duty*(I_on - I_off), with
+       I_off from the supply bench run with EN low.
+     - Open. To be covered by the supply bench with EN low and the datasheet's duty-mode figure.
+   * - DR-20
+     - gate_log2 = 13 at the slow corner counts 79,150 edges, which a 16-bit difference reads
+       as 13,614. Gates of 16 and 32 cycles are too short for 40 settling cycles.
+     - Minor
+     - Open: the counter is not built. gate_log2 will be clamped to 4..12, and vfc_en will stay
+       high when a gate is too short to settle.
+     - Open. To be covered by the counter bench at gate_log2 = 3, 4, 12 and 15, and in duty
+       mode at 4.
+   * - DR-21
+     - A 16-cycle gate of the 32.768 kHz reference is 488 us, so three gates take about
+       15 minutes a corner in co-simulation.
+     - Minor
+     - Open: the counter is not built. The co-simulation will run the same RTL with a
+       524.288 kHz reference and a 16-cycle gate in continuous mode, and the duty case at
+       VDD/30 as a make target.
+     - Open. To be covered by counter_cosim at every corner.
+   * - DR-22
+     - The REFP diode sat in vi_converter and its copies in current_source, in another well and
+       guard ring, so the ratio that sets full scale had no common centroid, and its gradient
+       errors appear in no run.
+     - Minor
+     - The REFP unit, its cascode and its power-down clamp moved into current_source, in one
+       common-centroid PMOS row with the source and copy units. Before the drawing,
+       function and fullscale at tt read 117.59 and 235.28 kHz, the same as before the move.
+     - current_source's own row (current_source_mismatch) on its extracted netlist at every
+       corner
