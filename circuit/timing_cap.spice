@@ -17,7 +17,4 @@ xc5 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
 xc6 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
 xc7 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
 xc8 PLATE BOT sky130_fd_pr__cap_mim_m3_1 w=25.19 l=25.19
-
-* wire estimate
-cw_plate PLATE BOT 20f
 .ends timing_cap

@@ -1,0 +1,229 @@
+# Timing capacitor layout
+
+set top timing_cap
+drc off
+snap internal
+
+# start from an empty cell, since load would read back the last run's cell
+file delete -force $top.mag
+load $top
+puts "timing_cap: drawing"
+
+# MIM units: name, column, row, side of the square in um
+set units {
+    xc1 0 0 25.19
+    xc2 1 0 25.19
+    xc3 2 0 25.19
+    xc4 3 0 25.19
+    xc5 0 1 25.19
+    xc6 1 1 25.19
+    xc7 2 1 25.19
+    xc8 3 1 25.19
+}
+
+# capacitor centres of the columns and rows
+# Columns 0 and 2 are mirrored, so that each pair faces across its plate gap and the
+# bottom-plate contacts of columns 1 and 2 meet in the middle.
+set columns {-41.945 -14.755 14.755 41.945}
+set rows {-13.5 13.5}
+set branches {-28.35 28.35}
+
+# generated cell's origin to the right of its capacitor's centre, and its outline
+set mim_offset 0.73
+set mim_half 12.795
+set mim_reach 13.525
+set strap 1.6
+
+# resistor row: the compensation resistor between two dummy strips
+set res_length 3.68
+set res_pitch 1.17
+set res_y -35.0
+set head_via 2.84
+set head_outer [expr {$res_length / 2.0 + 2.05}]
+set ring_x [expr {$res_pitch + 0.345 + 0.565}]
+set ring_y [expr {$res_length / 2.0 - 0.08 + 2.16 + 0.565}]
+set stack_y -29.0
+
+# geometry helpers
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {x y half} {
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+}
+
+proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
+
+proc via4 {x y} {
+    square $x $y 0.59
+    sky130::via4_draw
+}
+
+proc mcon {x y} {
+    box [um [expr {$x - 0.085}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.3}]]
+    sky130::mcon_draw vert
+}
+
+# place a generated device with its cell origin at x, y, one generated cell for each size
+set generated {}
+proc device {name type x y params} {
+    global generated cache
+    set key "$type $params"
+    if {![info exists cache($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$type $name {*}$params
+        set cache($key) [instance list celldef $name]
+        select cell $name
+        delete
+        lappend generated $cache($key)
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cache($key) child 0 0
+    identify $name
+}
+
+proc centre_x {column} { global columns; lindex $columns $column }
+proc centre_y {row} { global rows; lindex $rows $row }
+proc mirrored {column} { expr {$column % 2 == 0} }
+proc plate_half {side} { expr {$side / 2.0 - 0.195} }
+
+# place the MIM units by their capacitor centres
+puts "timing_cap: placing [expr {[llength $units] / 4}] MIM units"
+# Each top plate is contacted over its inner 30% only, on the side of its bridge. Magic counts
+# the metal4 plate against the metal3 bottom plate through the MIM layer, which shields it in
+# silicon, so a full-width contact adds 0.49 pF of wiring capacitance that is not there.
+foreach {name column row side} $units {
+    set params [list w $side l $side ccov +30]
+    set key "sky130_fd_pr__cap_mim_m3_1 $params"
+    if {![info exists cache($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+        set cache($key) [instance list celldef $name]
+        select cell $name
+        delete
+        lappend generated $cache($key)
+    }
+    set x [centre_x $column]
+    if {[mirrored $column]} {
+        box [um [expr {$x - $mim_offset}]] [um [centre_y $row]] [um [expr {$x - $mim_offset}]] [um [centre_y $row]]
+        getcell $cache($key) h child 0 0
+    } else {
+        box [um [expr {$x + $mim_offset}]] [um [centre_y $row]] [um [expr {$x + $mim_offset}]] [um [centre_y $row]]
+        getcell $cache($key) child 0 0
+    }
+    identify $name
+    set size($column,$row) $side
+}
+
+# join the bottom plates in one metal3 sheet under the array
+set array_left [expr {[centre_x 0] - $mim_offset - $mim_reach}]
+set array_right [expr {[centre_x 3] + $mim_offset + $mim_reach}]
+set array_top [expr {[centre_y 1] + $mim_half}]
+set array_bottom [expr {[centre_y 0] - $mim_half}]
+rect m3 $array_left $array_bottom $array_right $array_top
+
+# bridge each facing pair of top plates on metal4, with a via to metal5 in the gap
+puts "timing_cap: drawing the plate H-tree"
+set half [expr {$strap / 2.0}]
+foreach pair {{0 1} {2 3}} branch_x $branches {
+    lassign $pair left right
+    foreach row {0 1} {
+        set y [centre_y $row]
+        rect m4 [expr {[centre_x $left] + [plate_half $size($left,$row)]}] [expr {$y - 1.0}] \
+            [expr {[centre_x $right] - [plate_half $size($right,$row)]}] [expr {$y + 1.0}]
+        via4 $branch_x $y
+    }
+}
+
+# draw the branches and the spine on metal5, rooted at the array's centre
+# Each unit reaches the root through half a bridge, half a branch and half the spine,
+# so all eight see the same wiring.
+rect m5 [expr {[lindex $branches 0] - $half}] -$half [expr {[lindex $branches 1] + $half}] $half
+foreach branch_x $branches {
+    rect m5 [expr {$branch_x - $half}] [expr {[centre_y 0] - $half}] \
+        [expr {$branch_x + $half}] [expr {[centre_y 1] + $half}]
+}
+
+# run the trunk down the middle to the resistor's stack
+rect m5 -$half [expr {$stack_y - $half}] $half 0
+square 0 $stack_y 0.8
+paint m4
+via4 0 $stack_y
+square 0 $stack_y 0.3
+paint m3
+via3 0 $stack_y
+via2 0 $stack_y
+
+# place the resistor and its dummies in a p-tap ring below the array
+puts "timing_cap: placing the compensation resistor"
+foreach name {xr_dummy_left xr xr_dummy_right} position {-1 0 1} {
+    device $name sky130_fd_pr__res_high_po_0p69 [expr {$position * $res_pitch}] $res_y \
+        [list w 0.69 l $res_length guard 0]
+}
+rect pwell [expr {-$ring_x - 0.265}] [expr {$res_y - $ring_y - 0.265}] \
+    [expr {$ring_x + 0.265}] [expr {$res_y + $ring_y + 0.265}]
+box [um -$ring_x] [um [expr {$res_y - $ring_y}]] [um $ring_x] [um [expr {$res_y + $ring_y}]]
+sky130::subconn_guard_draw
+
+# tie both heads of each dummy to the ring
+foreach x [list -$res_pitch $res_pitch] {
+    rect locali [expr {$x - 0.345}] [expr {$res_y + $head_outer - 0.1}] [expr {$x + 0.345}] [expr {$res_y + $ring_y}]
+    rect locali [expr {$x - 0.345}] [expr {$res_y - $ring_y}] [expr {$x + 0.345}] [expr {$res_y - $head_outer + 0.1}]
+}
+
+# join the upper head to the plate stack and bring the lower head out as TOP
+via1 0 [expr {$res_y + $head_via}]
+rect m2 -0.15 [expr {$res_y + $head_via}] 0.15 $stack_y
+set bottom_y [expr {$res_y - $ring_y - 1.5}]
+via1 0 [expr {$res_y - $head_via}]
+rect m2 -0.15 $bottom_y 0.15 [expr {$res_y - $head_via}]
+
+# tie the ring to the bottom-plate sheet
+set tie_x -$ring_x
+mcon $tie_x $res_y
+via1 $tie_x $res_y
+via2 $tie_x $res_y
+rect m3 [expr {$tie_x - 0.2}] $res_y [expr {$tie_x + 0.2}] [expr {$array_bottom + 0.5}]
+
+# label the ports
+puts "timing_cap: labelling ports"
+foreach {name layer x1 y1 x2 y2} [list \
+    TOP metal2 -0.15 $bottom_y 0.15 [expr {$bottom_y + 0.3}] \
+    BOT metal3 -1.0 [expr {$array_bottom + 0.2}] 1.0 [expr {$array_bottom + 0.6}] \
+    BOT locali 0.5 [expr {$res_y - $ring_y - 0.05}] 1.0 [expr {$res_y - $ring_y + 0.05}]] {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# save the cells
+select top cell
+save $top
+foreach cell $generated {
+    load $cell
+    save $cell
+}
+load $top
+select top cell
+set bounds [box values]
+puts "timing_cap: [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] x [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
+
+# write the GDS before the full-rules check, which would leave the resistors without their RPM implant
+file mkdir ../../gds
+gds write ../../gds/timing_cap.gds
+puts "timing_cap: wrote ../../gds/timing_cap.gds"
+
+# check the full rule deck
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "timing_cap: magic drc [drc list count total]"
+foreach why [lrange [drc listall why] 0 39] { puts "timing_cap: drc $why" }
+quit -noprompt
