@@ -35,5 +35,4 @@ xdnb_n DNB state VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 * output buffer, flip-flop clock pin and 20 fF of wire
 xout_p OUT buffer VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xout_n OUT buffer VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
 .ends latch
