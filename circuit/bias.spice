@@ -15,30 +15,32 @@ xnbn IBIAS EN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 xnbp IBIAS ENB NB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnboff NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* PB line, 5 uA into the unit pfet_01v8_lvt W=4 L=2 diode
-* half-width NMOS copy sets 5 uA, so each PB unit copy gives 5 uA
-xpbn PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpbd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* PB line, 10 uA from a full NB unit into two PB units in parallel
+* Built from the line units themselves, so that every PB unit copies exactly half. A half-width
+* copy into one unit, as first sized, ran 7 to 13% low because the two widths fall in different
+* model bins.
+xpbn PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpbd1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpbd2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpboff PB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* NCAS, a long NMOS diode at 2.5 uA
+* NCAS, a long NMOS diode in two units of 2.5 uA
 * L of 6 um sets the sink unit's VDS about 0.1 V above its VDSAT at 1.98 V and 0 C,
 * where a 4 um diode left it 42 mV, and still leaves the sink cascode 90 mV at 1.62 V.
-xncp NCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xncd NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* A full PB unit feeds two diode units, so that the ratio is one of whole units.
+xncp NCAS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xncd1 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xncd2 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncoff NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* PCAS, a long LVT PMOS diode at 2.5 uA, about 0.9 V below VDD
+* PCAS, a long LVT PMOS diode in four units of 2.5 uA, about 0.9 V below VDD
 * W of 2 um splits the 1.62 V headroom between the source unit and its cascode. At 1 um
 * the cascode fell 70 mV out of saturation at the ramp's top at ff, 1.62 V and 70 C.
-xpcn PCAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcn PCAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcd1 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcd2 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcd3 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcd4 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpcoff PCAS EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire estimates
-cw_nb NB VSS 20f
-cw_pb PB VSS 20f
-cw_ncas NCAS VSS 20f
-cw_pcas PCAS VSS 20f
-cw_enb ENB VSS 2f
 .ends bias

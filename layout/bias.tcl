@@ -1,0 +1,333 @@
+# Bias generator layout
+
+set top bias
+drc off
+snap internal
+
+# start from an empty cell, since load would read back the last run's cell
+file delete -force $top.mag
+load $top
+puts "bias: drawing"
+
+# geometry helpers
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+# row edges: NMOS diffusions hang below ynmos, PMOS diffusions stand on ypmos
+# Every device faces the channel between the rows with its gate contacts, and its rail
+# strips run away from the channel to the guard ring.
+set ynmos 0.0
+set ypmos 10.4
+set track_base 2.4
+set track_pitch 0.8
+set tracks {IBIAS EN ENB NB NCAS PB PCAS}
+
+proc track_y {net} {
+    global tracks track_base track_pitch
+    set index [lsearch -exact $tracks $net]
+    if {$index < 0} { error "no track for $net" }
+    return [expr {$track_base + $index * $track_pitch}]
+}
+
+# place a generated device by the edge of its diffusion that faces the channel
+# The device is drawn without the gate contacts on its far side, which moves its
+# diffusion off the cell origin by half the missing contact's reach.
+set generated {}
+proc device {name type row x w l nf} {
+    global generated cache ynmos ypmos device_info
+    if {$row eq "n"} {
+        set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+        set y [expr {$ynmos - $w / 2.0 + 0.155}]
+    } else {
+        set params [list w $w l $l nf $nf guard 0 topc 0 botc 1]
+        set y [expr {$ypmos + $w / 2.0 - 0.18}]
+    }
+    set key "$type $params"
+    if {![info exists cache($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$type $name {*}$params
+        set cache($key) [instance list celldef $name]
+        select cell $name
+        delete
+        lappend generated $cache($key)
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cache($key) child 0 0
+    identify $name
+    set device_info($name) [list $row $x $w $l $nf]
+}
+
+# strip and finger centres of a placed device
+proc strip_x {name k} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc finger_x {name j} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc pad_y {name} {
+    global device_info ynmos ypmos
+    if {[lindex $device_info($name) 0] eq "n"} { return [expr {$ynmos + 0.275}] }
+    return [expr {$ypmos - 0.32}]
+}
+
+# carry a pin on metal 2 to its net's track and drop a via there
+set risers {}
+proc riser {x y net} {
+    global risers
+    set ytrack [track_y $net]
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
+    via2 $x $ytrack
+    lappend risers [list $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}] $net]
+    global track_ends
+    lappend track_ends($net) $x
+}
+
+# tie a strip to its net: a rail strip runs to the ring, a signal strip rises to its track
+# The depth is measured from the diffusion's channel edge, so that pins on neighbouring
+# strips of a short device can be staggered.
+proc strip {name k net {depth ""}} {
+    global device_info ynmos ypmos ring_nmos_bottom ring_pmos_top
+    lassign $device_info($name) row x w l nf
+    set sx [strip_x $name $k]
+    if {$net eq "VSS"} {
+        rect m1 [expr {$sx - 0.115}] $ring_nmos_bottom [expr {$sx + 0.115}] [expr {$ynmos - $w / 2.0}]
+        return
+    }
+    if {$net eq "VDD"} {
+        rect m1 [expr {$sx - 0.115}] [expr {$ypmos + $w / 2.0}] [expr {$sx + 0.115}] $ring_pmos_top
+        return
+    }
+    if {$depth eq ""} { set depth [expr {min($w / 2.0, 0.5)}] }
+    if {$row eq "n"} { set y [expr {$ynmos - $depth}] } else { set y [expr {$ypmos + $depth}] }
+    via1 $sx $y
+    riser $sx $y $net
+}
+
+# tie gates to their net through a via beside the finger by offset
+# A strap joins every finger's contact when the device has more than one.
+proc gate {name net {offset 0}} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    set y [pad_y $name]
+    set x1 [finger_x $name 0]
+    set x2 [finger_x $name [expr {$nf - 1}]]
+    set xvia [expr {$x1 + $offset}]
+    rect m1 [expr {min($x1, $xvia) - 0.115}] [expr {$y - 0.115}] [expr {max($x2, $xvia) + 0.115}] [expr {$y + 0.115}]
+    via1 $xvia $y
+    riser $xvia $y $net
+}
+
+# cover a dummy in first metal from its gate contact to its rail
+proc dummy {name} {
+    global device_info ring_nmos_bottom ring_pmos_top
+    lassign $device_info($name) row x w l nf
+    set x1 [expr {[strip_x $name 0] - 0.115}]
+    set x2 [expr {[strip_x $name $nf] + 0.115}]
+    if {$row eq "n"} {
+        rect m1 $x1 $ring_nmos_bottom $x2 [expr {[pad_y $name] + 0.115}]
+    } else {
+        rect m1 $x1 [expr {[pad_y $name] - 0.115}] $x2 $ring_pmos_top
+    }
+}
+
+# draw a tap ring on the given centre lines, with contacts and first metal all round
+proc ring {x1 y1 x2 y2 tap contact well} {
+    set params [dict merge $sky130::ruleset [dict create plus_diff_type $tap \
+        plus_contact_type $contact sub_type $well full_metal 1 \
+        viagt 100 viagb 100 viagl 90 viagr 90]]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8_lvt
+
+# ring centre lines, the right side set once the rows are placed
+set left -1.6
+set ring_nmos_bottom [expr {$ynmos - 4.0 - 1.3}]
+set ring_nmos_top [expr {$ynmos + 1.4}]
+set ring_pmos_bottom [expr {$ypmos - 1.5}]
+set ring_pmos_top [expr {$ypmos + 4.0 + 1.3}]
+
+# place the NB units: the IBIAS diode between its PB and PCAS copies, a dummy at each end
+puts "bias: placing devices"
+set x 0.0
+foreach name {xnb_dummy_left xpbn xref xpcn xnb_dummy_right} {
+    set x [expr {$x + 1.145}]
+    device $name $nfet n $x 4 2 1
+    set x [expr {$x + 1.145 + 1.2}]
+}
+
+# place the NCAS diode units and the NMOS switches
+set x [expr {$x + 0.8}]
+foreach name {xncd1 xncd2} {
+    set x [expr {$x + 3.145}]
+    device $name $nfet n $x 1 6 1
+    set x [expr {$x + 3.145 + 1.2}]
+}
+foreach {name w} {xnboff 1 xncoff 1 xinvn 0.5 xnbn 1} {
+    set x [expr {$x + 0.365}]
+    device $name $nfet n $x $w 0.15 1
+    set x [expr {$x + 0.365 + 1.8}]
+}
+
+set right_nmos $x
+
+# place the PB units: the copy for NCAS between the two diode units, a dummy at each end
+# The PMOS row sits 0.6 um to the right of the NMOS row, so that no two risers share a column.
+set x 0.6
+foreach name {xpb_dummy_left xpbd1 xncp xpbd2 xpb_dummy_right} {
+    set x [expr {$x + 1.145}]
+    device $name $pfet p $x 4 2 1
+    set x [expr {$x + 1.145 + 1.2}]
+}
+
+# place the PCAS diode units and the PMOS switches
+set x [expr {$x + 0.8}]
+foreach name {xpcd1 xpcd2 xpcd3 xpcd4} {
+    set x [expr {$x + 2.145}]
+    device $name $pfet p $x 2 4 1
+    set x [expr {$x + 2.145 + 1.2}]
+}
+foreach {name gap} {xpboff 1.0 xpcoff 0 xinvp 0 xnbp 0.6} {
+    set x [expr {$x + 0.465 + $gap}]
+    device $name $pfet p $x 1 0.35 1
+    set x [expr {$x + 0.465 + 1.8}]
+}
+
+# draw the guard rings
+puts "bias: drawing guard rings"
+set right [expr {max($x, $right_nmos) + 0.2}]
+ring $left $ring_pmos_bottom $right $ring_pmos_top nsd nsc nwell
+ring $left $ring_nmos_bottom $right $ring_nmos_top psd psc psub
+
+# clear the substrate marker that the p-tap ring paints
+box [um [expr {$left - 0.5}]] [um [expr {$ring_nmos_bottom - 0.5}]] [um [expr {$right + 0.5}]] [um [expr {$ring_nmos_top + 0.5}]]
+erase pwell
+
+# wire the NB units
+puts "bias: wiring"
+foreach name {xnb_dummy_left xnb_dummy_right xpb_dummy_left xpb_dummy_right} { dummy $name }
+foreach {name drain gate} {xref IBIAS IBIAS xpbn PB NB xpcn PCAS NB} {
+    strip $name 0 $drain
+    strip $name 1 VSS
+    gate $name $gate
+}
+
+# wire the PB units
+foreach {name drain} {xpbd1 PB xpbd2 PB xncp NCAS} {
+    strip $name 0 $drain
+    strip $name 1 VDD
+    gate $name PB
+}
+
+# wire the cascode diodes
+foreach name {xncd1 xncd2} {
+    strip $name 0 NCAS
+    strip $name 1 VSS
+    gate $name NCAS
+}
+foreach name {xpcd1 xpcd2 xpcd3 xpcd4} {
+    strip $name 0 PCAS
+    strip $name 1 VDD
+    gate $name PCAS
+}
+
+# wire the switches, each gate taken out past its rail strip
+foreach {name drain gate} {xnboff NB ENB xncoff NCAS ENB xinvn ENB EN} {
+    strip $name 0 $drain
+    strip $name 1 VSS
+    gate $name $gate 0.5
+}
+foreach {name drain gate} {xpboff PB EN xpcoff PCAS EN xinvp ENB EN} {
+    strip $name 0 $drain
+    strip $name 1 VDD
+    gate $name $gate 0.55
+}
+
+# wire the NB transmission gate, its two pins staggered on the short NMOS
+strip xnbn 0 IBIAS 0.15
+strip xnbn 1 NB 0.65
+gate xnbn EN 0.77
+strip xnbp 0 IBIAS
+strip xnbp 1 NB
+gate xnbp ENB 0.87
+
+# run each track over its risers
+foreach net $tracks {
+    set xs [lsort -real $track_ends($net)]
+    set y [track_y $net]
+    rect m3 [expr {min([lindex $xs 0], 0.0) - 0.5}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.17}]
+}
+
+# report risers that come too close on metal 2
+set count [llength $risers]
+for {set i 0} {$i < $count} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $risers $i] xa a1 a2 na
+        lassign [lindex $risers $j] xb b1 b2 nb
+        if {abs($xb - $xa) < 0.43 && $a1 <= $b2 && $b1 <= $a2} {
+            puts "bias: risers of $na and $nb too close at x $xa $xb"
+        }
+    }
+}
+
+# label the ports
+puts "bias: labelling ports"
+set xlabel [expr {$left + 0.6}]
+foreach net {IBIAS EN NB NCAS PB PCAS} {
+    set y [track_y $net]
+    box [um [expr {-0.5 - 0.0}]] [um [expr {$y - 0.1}]] [um 0.0] [um [expr {$y + 0.1}]]
+    label $net c metal3
+    port make
+}
+foreach {name layer y} [list VDD metal1 $ring_pmos_top VSS locali $ring_nmos_bottom VSS metal1 $ring_nmos_bottom] {
+    box [um 10.0] [um [expr {$y - 0.05}]] [um 11.0] [um [expr {$y + 0.05}]]
+    label $name c $layer
+    port make
+}
+
+# save the cells and check the full rule deck
+select top cell
+save $top
+foreach cell $generated {
+    load $cell
+    save $cell
+}
+load $top
+select top cell
+puts "bias: bounding box [box values]"
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "bias: magic drc [drc list count total]"
+foreach why [lrange [drc listall why] 0 39] { puts "bias: drc $why" }
+
+# write the GDS for sign-off
+gds write ../../gds/bias.gds
+puts "bias: wrote ../../gds/bias.gds"
+quit -noprompt
