@@ -53,20 +53,14 @@ xhold STAGE1 EN HOLD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps
 
 * Miller capacitor and nulling resistor
 * 3.2 pF sets the loop's unity-gain frequency near 0.7 MHz, and 48 kOhm moves the zero into the left half-plane
-xrz OUT ZERO VSS sky130_fd_pr__res_high_po w=0.69 l=100
-xcc STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* wire estimates
-cw_tail TAIL VSS 5f
-cw_folda FOLDA VSS 5f
-cw_foldb FOLDB VSS 5f
-cw_mirror MIRROR VSS 5f
-cw_stage1 STAGE1 VSS 5f
-cw_topa TOPA VSS 2f
-cw_topb TOPB VSS 2f
-cw_pcasl PCASL VSS 2f
-cw_drive DRIVE VSS 2f
-cw_zero ZERO VSS 2f
-cw_hold HOLD VSS 2f
-cw_enb ENB VSS 2f
+* The kit's MIM generator stops at 30 um a side, so the 40 x 40 um capacitor is four 20 x 20 um
+* units, and the resistor is four 25 um segments in series that stand beside them.
+xrz1 OUT RZ1 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+xrz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po w=0.69 l=25
+xrz4 RZ3 ZERO VSS sky130_fd_pr__res_high_po w=0.69 l=25
+xcc1 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc2 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc3 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc4 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends opamp

@@ -1,0 +1,468 @@
+# Two-stage op-amp layout
+
+set top opamp
+drc off
+snap internal
+
+# start from an empty cell, since load would read back the last run's cell
+file delete -force $top.mag
+load $top
+puts "opamp: drawing"
+
+# geometry helpers
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+# row edges: NMOS diffusions hang below ynmos, PMOS diffusions stand on ypmos
+# Every device faces the channel between the rows with its gate contacts, and its rail
+# strips run away from the channel to the guard ring.
+set track_base 2.4
+set track_pitch 0.8
+set tracks {HOLDM IBIAS NCAS NB FOLDA FOLDB MIRROR STAGE1 OUT ENB EN PCASL HOLD DRIVE TAIL TOPA TOPB PB INN INP}
+set ynmos 0.0
+set ypmos [expr {$track_base + [llength $tracks] * $track_pitch + 1.5}]
+
+proc track_y {net} {
+    global tracks track_base track_pitch
+    set index [lsearch -exact $tracks $net]
+    if {$index < 0} { error "no track for $net" }
+    return [expr {$track_base + $index * $track_pitch}]
+}
+
+# place a generated device by the edge of its diffusion that faces the channel
+# The device is drawn without the gate contacts on its far side, which moves its
+# diffusion off the cell origin by half the missing contact's reach.
+set generated {}
+proc device {name type row x w l nf} {
+    global generated cache ynmos ypmos device_info
+    if {$row eq "n"} {
+        set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+        set y [expr {$ynmos - $w / 2.0 + 0.155}]
+    } else {
+        set params [list w $w l $l nf $nf guard 0 topc 0 botc 1]
+        set y [expr {$ypmos + $w / 2.0 - 0.18}]
+    }
+    set key "$type $params"
+    if {![info exists cache($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$type $name {*}$params
+        set cache($key) [instance list celldef $name]
+        select cell $name
+        delete
+        lappend generated $cache($key)
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cache($key) child 0 0
+    identify $name
+    set device_info($name) [list $row $x $w $l $nf]
+}
+
+# strip and finger centres of a placed device
+proc strip_x {name k} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc finger_x {name j} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc pad_y {name} {
+    global device_info ynmos ypmos
+    if {[lindex $device_info($name) 0] eq "n"} { return [expr {$ynmos + 0.275}] }
+    return [expr {$ypmos - 0.32}]
+}
+
+# carry a pin on metal 2 to its net's track and drop a via there
+set risers {}
+proc riser {x y net} {
+    global risers
+    set ytrack [track_y $net]
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
+    via2 $x $ytrack
+    lappend risers [list $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}] $net]
+    global track_ends
+    lappend track_ends($net) $x
+}
+
+# tie a strip to its net: a rail strip runs to the ring, a signal strip rises to its track
+# The depth is measured from the diffusion's channel edge, so that pins on neighbouring
+# strips of a short device can be staggered.
+proc strip {name k net {depth ""}} {
+    global device_info ynmos ypmos ring_nmos_bottom ring_pmos_top
+    lassign $device_info($name) row x w l nf
+    set sx [strip_x $name $k]
+    if {$net eq "VSS"} {
+        rect m1 [expr {$sx - 0.115}] $ring_nmos_bottom [expr {$sx + 0.115}] [expr {$ynmos - $w / 2.0}]
+        return
+    }
+    if {$net eq "VDD"} {
+        rect m1 [expr {$sx - 0.115}] [expr {$ypmos + $w / 2.0}] [expr {$sx + 0.115}] $ring_pmos_top
+        return
+    }
+    if {$depth eq ""} { set depth [expr {min($w / 2.0, 0.5)}] }
+    if {$row eq "n"} { set y [expr {$ynmos - $depth}] } else { set y [expr {$ypmos + $depth}] }
+    if {$depth > $w - 0.13} {
+        if {$row eq "n"} { set edge [expr {$ynmos - $w / 2.0}] } else { set edge [expr {$ypmos + $w / 2.0}] }
+        rect m1 [expr {$sx - 0.115}] $edge [expr {$sx + 0.115}] $y
+    }
+    via1 $sx $y
+    riser $sx $y $net
+}
+
+# tie gates to their net through a via beside the finger by offset
+# A strap joins every finger's contact when the device has more than one.
+proc gate {name net {offset 0}} {
+    global device_info
+    lassign $device_info($name) row x w l nf
+    set y [pad_y $name]
+    set x1 [finger_x $name 0]
+    set x2 [finger_x $name [expr {$nf - 1}]]
+    set xvia [expr {$x1 + $offset}]
+    rect m1 [expr {min($x1, $xvia) - 0.115}] [expr {$y - 0.115}] [expr {max($x2, $xvia) + 0.115}] [expr {$y + 0.115}]
+    via1 $xvia $y
+    riser $xvia $y $net
+}
+
+# tie one finger's gate to its net, for rows whose fingers belong to two devices
+proc gate_finger {name j net} {
+    set x [finger_x $name $j]
+    set y [pad_y $name]
+    via1 $x $y
+    riser $x $y $net
+}
+
+# cover a dummy in first metal from its gate contact to its rail
+proc dummy {name} {
+    global device_info ring_nmos_bottom ring_pmos_top
+    lassign $device_info($name) row x w l nf
+    set x1 [expr {[strip_x $name 0] - 0.115}]
+    set x2 [expr {[strip_x $name $nf] + 0.115}]
+    if {$row eq "n"} {
+        rect m1 $x1 $ring_nmos_bottom $x2 [expr {[pad_y $name] + 0.115}]
+    } else {
+        rect m1 $x1 [expr {[pad_y $name] - 0.115}] $x2 $ring_pmos_top
+    }
+}
+
+# draw a tap ring on the given centre lines, with contacts and first metal all round
+proc ring {x1 y1 x2 y2 tap contact well} {
+    set params [dict merge $sky130::ruleset [dict create plus_diff_type $tap \
+        plus_contact_type $contact sub_type $well full_metal 1 \
+        viagt 100 viagb 100 viagl 90 viagr 90]]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8_lvt
+
+# place devices along a row, each a gap from the last
+proc row {type rowname start items} {
+    set x $start
+    foreach {name w l nf gap} $items {
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        set x [expr {$x + $gap + $width / 2.0}]
+        device $name $type $rowname $x $w $l $nf
+        set x [expr {$x + $width / 2.0}]
+    }
+    return $x
+}
+
+# place the NMOS row: sinks ABBA between dummies, cascodes ABBA, then the small devices
+puts "opamp: placing devices"
+set end_nmos [row $nfet n 0.0 {
+    xsink_dummy_left 2 12 1 0
+    xsink 2 12 4 1.2
+    xsink_dummy_right 2 12 1 1.2
+    xncas1 4 2 1 1.6
+    xncas2 4 2 1 1.2
+    xncas3 4 2 1 1.2
+    xncas4 4 2 1 1.2
+    xpcasn 1 6 1 1.6
+    xload 2 2 1 1.2
+    xenbn 0.42 0.15 1 1.2
+    xholdm 0.42 8 1 1.8
+    xholds 0.42 0.15 1 1.2
+}]
+
+# place the PMOS row: the input pair ABBA ABBA between dummies, the mirror ABBA between
+# dummies, its cascodes ABBA, then the output stage and the hold circuit
+set end_pmos [row $pfet p 0.6 {
+    xpair_dummy_left 8 4 1 0
+    xpair 8 4 8 1.2
+    xpair_dummy_right 8 4 1 1.2
+    xtail 2 2 1 1.6
+    xmir_dummy_left 2 8 1 1.6
+    xmir 2 8 4 1.2
+    xmir_dummy_right 2 8 1 1.2
+    xpcas1 1 1 1 1.6
+    xpcas2 1 1 1 1.2
+    xpcas3 1 1 1 1.2
+    xpcas4 1 1 1 1.2
+    xpcasd 1.2 8 1 1.6
+    xhead 8 1 1 1.2
+    xdrive 2 2 1 1.2
+    xenbp 0.42 0.35 1 1.2
+    xholdd 0.42 2 1 1.8
+}]
+set end_pmos [row sky130_fd_pr__pfet_01v8 p $end_pmos {xhold 0.42 1 1 1.2}]
+
+# ring centre lines
+set left -1.6
+set right [expr {max($end_nmos, $end_pmos) + 1.6}]
+set ring_nmos_bottom [expr {$ynmos - 4.0 - 1.3}]
+set ring_nmos_top [expr {$ynmos + 1.4}]
+set ring_pmos_bottom [expr {$ypmos - 1.5}]
+set ring_pmos_top [expr {$ypmos + 8.0 + 1.3}]
+
+# draw the guard rings
+puts "opamp: drawing guard rings"
+ring $left $ring_pmos_bottom $right $ring_pmos_top nsd nsc nwell
+ring $left $ring_nmos_bottom $right $ring_nmos_top psd psc psub
+
+# clear the substrate marker that the p-tap ring paints
+box [um [expr {$left - 0.5}]] [um [expr {$ring_nmos_bottom - 0.5}]] [um [expr {$right + 0.5}]] [um [expr {$ring_nmos_top + 0.5}]]
+erase pwell
+
+# wire the dummies
+puts "opamp: wiring"
+foreach name {xsink_dummy_left xsink_dummy_right xpair_dummy_left xpair_dummy_right xmir_dummy_left xmir_dummy_right} {
+    dummy $name
+}
+
+# wire the input pair: FOLDA on strips 0 4 8, FOLDB on 2 6, TAIL between
+# INN takes fingers 0 3 4 7 and INP fingers 1 2 5 6, each finger with its own via.
+foreach {k net} {0 FOLDA 1 TAIL 2 FOLDB 3 TAIL 4 FOLDA 5 TAIL 6 FOLDB 7 TAIL 8 FOLDA} {
+    strip xpair $k $net
+}
+foreach {j net} {0 INN 1 INP 2 INP 3 INN 4 INN 5 INP 6 INP 7 INN} {
+    gate_finger xpair $j $net
+}
+strip xtail 0 TAIL
+strip xtail 1 VDD
+gate xtail PB
+
+# wire the folded sinks, FOLDA outside and FOLDB inside
+foreach {k net} {0 FOLDA 1 VSS 2 FOLDB 3 VSS 4 FOLDA} {
+    strip xsink $k $net
+}
+gate xsink NB
+
+# wire the NMOS cascodes, A B B A
+foreach {name drain source} {xncas1 MIRROR FOLDA xncas2 STAGE1 FOLDB xncas3 STAGE1 FOLDB xncas4 MIRROR FOLDA} {
+    strip $name 0 $drain
+    strip $name 1 $source
+    gate $name NCAS
+}
+
+# wire the mirror load, TOPA outside and TOPB inside
+foreach {k net} {0 TOPA 1 VDD 2 TOPB 3 VDD 4 TOPA} {
+    strip xmir $k $net
+}
+gate xmir MIRROR
+
+# wire the PMOS cascodes, A B B A
+foreach {name drain source} {xpcas1 MIRROR TOPA xpcas2 STAGE1 TOPB xpcas3 STAGE1 TOPB xpcas4 MIRROR TOPA} {
+    strip $name 0 $drain
+    strip $name 1 $source
+    gate $name PCASL
+}
+
+# wire the cascode bias and the second stage
+strip xpcasd 0 PCASL
+strip xpcasd 1 VDD
+gate xpcasd PCASL
+strip xpcasn 0 PCASL
+strip xpcasn 1 VSS
+gate xpcasn NB
+strip xhead 0 DRIVE
+strip xhead 1 VDD
+gate xhead PB
+strip xdrive 0 OUT
+strip xdrive 1 DRIVE
+gate xdrive STAGE1
+strip xload 0 OUT
+strip xload 1 VSS
+gate xload NB
+
+# wire the enable inverter and the hold circuit
+strip xenbn 0 ENB
+strip xenbn 1 VSS
+gate xenbn EN 0.5
+strip xenbp 0 ENB
+strip xenbp 1 VDD
+gate xenbp EN 0.55
+strip xholdm 0 HOLDM
+strip xholdm 1 VSS
+gate xholdm IBIAS
+strip xholdd 0 HOLD
+strip xholdd 1 VDD
+gate xholdd HOLD
+strip xhold 0 STAGE1
+strip xhold 1 HOLD
+gate xhold EN
+
+# the short switch's source pin drops below its diffusion, clear of the drain's via
+strip xholds 0 HOLD
+strip xholds 1 HOLDM 0.7
+gate xholds ENB 0.77
+
+# place the nulling resistor segments in their own p-tap ring beside the rows
+puts "opamp: placing the Miller network"
+set res_pitch 1.17
+set res_half 14.58
+set res_ring_left [expr {$right + 2.0}]
+set res_x0 [expr {$res_ring_left + 1.6}]
+set res_y [expr {$ring_nmos_bottom + 1.3 + 0.2 + $res_half}]
+set res_head [expr {$res_half - 1.09}]
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrz1 w 0.69 l 25 guard 0
+set res_cell [instance list celldef xrz1]
+select cell xrz1
+delete
+lappend generated $res_cell
+foreach k {0 1 2 3} {
+    set x [expr {$res_x0 + $k * $res_pitch}]
+    box [um $x] [um $res_y] [um $x] [um $res_y]
+    getcell $res_cell child 0 0
+    identify xrz[expr {$k + 1}]
+    set res_xs($k) $x
+}
+set res_ring_right [expr {$res_x0 + 3 * $res_pitch + 1.6}]
+set res_ring_top [expr {$res_y + $res_half + 0.2 + 1.3}]
+# The resistors extract as the kit's high-resistance device only over a p-well marker.
+ring $res_ring_left $ring_nmos_bottom $res_ring_right $res_ring_top psd psc psub
+rect pwell [expr {$res_ring_left - 0.3}] [expr {$ring_nmos_bottom - 0.3}] [expr {$res_ring_right + 0.3}] [expr {$res_ring_top + 0.3}]
+
+# join the resistor ring to the NMOS ring
+rect li $right [expr {$ring_nmos_bottom - 0.085}] $res_ring_left [expr {$ring_nmos_bottom + 0.085}]
+
+# chain the segments head to head: 1 and 2 on top, 2 and 3 below, 3 and 4 on top
+foreach {a b side} {0 1 1 1 2 -1 2 3 1} {
+    set y [expr {$res_y + $side * $res_head}]
+    rect m1 [expr {$res_xs($a) - 0.295}] [expr {$y - 0.5}] [expr {$res_xs($b) + 0.295}] [expr {$y + 0.5}]
+}
+
+# place the Miller capacitor, four units with their top plates joined on metal 4
+set cap_x [expr {$res_ring_right + 1.6 + 22.46}]
+set cap_y [expr {$ring_nmos_bottom + 21.0}]
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 20 l 20 nx 2 ny 2
+set cap_cell [instance list celldef xcc]
+select cell xcc
+delete
+lappend generated $cap_cell
+box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
+getcell $cap_cell child 0 0
+identify xcc
+
+# join the bottom plates, which the generator leaves apart, into ZERO
+# The joints fill only the gaps between the plates: metal 3 painted over a unit would
+# replace its top plate, which shares the plane.
+rect m3 [expr {$cap_x - 0.6}] [expr {$cap_y - 21.0}] [expr {$cap_x + 0.6}] [expr {$cap_y + 21.0}]
+rect m3 [expr {$cap_x - 22.46}] [expr {$cap_y - 0.6}] [expr {$cap_x + 22.46}] [expr {$cap_y + 0.6}]
+
+# join the two columns of top plates above the array
+# The bar clears the ends of the bottom plates' metal 4 contacts, which stop at the same height.
+rect m4 [expr {$cap_x - 12.52}] [expr {$cap_y + 21.6}] [expr {$cap_x - 12.0}] [expr {$cap_y + 22.6}]
+rect m4 [expr {$cap_x + 10.54}] [expr {$cap_y + 21.6}] [expr {$cap_x + 11.06}] [expr {$cap_y + 22.6}]
+rect m4 [expr {$cap_x - 12.52}] [expr {$cap_y + 22.2}] [expr {$cap_x + 11.06}] [expr {$cap_y + 22.6}]
+
+# ZERO from the last segment's lower head to the bottom plate
+set yzero [expr {$res_y - $res_head}]
+via1 $res_xs(3) $yzero
+via2 $res_xs(3) $yzero
+rect m3 [expr {$res_xs(3) - 0.19}] [expr {$yzero - 0.165}] [expr {$cap_x - 22.4}] [expr {$yzero + 0.165}]
+
+# OUT from its track down to the first segment's lower head
+set yout [track_y OUT]
+via1 $res_xs(0) $yzero
+via2 $res_xs(0) $yzero
+rect m3 [expr {$res_xs(0) - 0.15}] $yzero [expr {$res_xs(0) + 0.15}] $yout
+lappend track_ends(OUT) $res_xs(0)
+
+# STAGE1 from its track up to metal 4 and across to the top plates
+set ystage [track_y STAGE1]
+set xstage [expr {$right + 1.0}]
+lappend track_ends(STAGE1) $xstage
+box [um [expr {$xstage - 0.16}]] [um [expr {$ystage - 0.16}]] [um [expr {$xstage + 0.16}]] [um [expr {$ystage + 0.16}]]
+sky130::via3_draw
+rect m4 [expr {$xstage - 0.3}] [expr {$ystage - 0.3}] [expr {$cap_x - 20.0}] [expr {$ystage + 0.3}]
+
+# run each track over its risers
+foreach net $tracks {
+    set xs [lsort -real $track_ends($net)]
+    set y [track_y $net]
+    rect m3 [expr {min([lindex $xs 0], 0.0) - 0.5}] [expr {$y - 0.17}] [expr {[lindex $xs end] + 0.19}] [expr {$y + 0.17}]
+}
+
+# report risers that come too close on metal 2
+set count [llength $risers]
+for {set i 0} {$i < $count} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $risers $i] xa a1 a2 na
+        lassign [lindex $risers $j] xb b1 b2 nb
+        if {abs($xb - $xa) < 0.43 && $a1 <= $b2 && $b1 <= $a2} {
+            puts "opamp: risers of $na and $nb too close at x $xa $xb"
+        }
+    }
+}
+
+# label the ports
+puts "opamp: labelling ports"
+foreach net {INP INN OUT NB PB NCAS IBIAS EN} {
+    set y [track_y $net]
+    box [um -0.5] [um [expr {$y - 0.1}]] [um 0.0] [um [expr {$y + 0.1}]]
+    label $net c metal3
+    port make
+}
+foreach {name layer y} [list VDD metal1 $ring_pmos_top VSS locali $ring_nmos_bottom VSS metal1 $ring_nmos_bottom] {
+    box [um 10.0] [um [expr {$y - 0.05}]] [um 11.0] [um [expr {$y + 0.05}]]
+    label $name c $layer
+    port make
+}
+
+# save the cells and write the GDS for sign-off
+# The GDS is written before the full-rules check, which leaves the resistors without
+# their RPM implant in a later write.
+select top cell
+save $top
+foreach cell $generated {
+    load $cell
+    save $cell
+}
+load $top
+select top cell
+gds write ../../gds/opamp.gds
+puts "opamp: wrote ../../gds/opamp.gds"
+
+# check the full rule deck
+puts "opamp: bounding box [box values]"
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "opamp: magic drc [drc list count total]"
+foreach why [lrange [drc listall why] 0 39] { puts "opamp: drc $why" }
+quit -noprompt
