@@ -33,14 +33,12 @@ xncd1 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 
 xncd2 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncoff NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* PCAS, a long LVT PMOS diode in four units of 2.5 uA, about 0.9 V below VDD
+* PCAS, a long LVT PMOS diode at 2.5 uA, about 0.9 V below VDD
 * W of 2 um splits the 1.62 V headroom between the source unit and its cascode. At 1 um
 * the cascode fell 70 mV out of saturation at the ramp's top at ff, 1.62 V and 70 C.
-xpcn PCAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpcd1 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpcd2 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpcd3 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpcd4 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Its current is a copy of one NCAS diode unit, which stands between the two in their row.
+xpcn PCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpcoff PCAS EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends bias

@@ -172,18 +172,18 @@ set ring_nmos_top [expr {$ynmos + 1.4}]
 set ring_pmos_bottom [expr {$ypmos - 1.5}]
 set ring_pmos_top [expr {$ypmos + 4.0 + 1.3}]
 
-# place the NB units: the IBIAS diode between its PB and PCAS copies, a dummy at each end
+# place the NB units: the IBIAS diode beside its PB copy, a dummy at each end
 puts "bias: placing devices"
 set x 0.0
-foreach name {xnb_dummy_left xpbn xref xpcn xnb_dummy_right} {
+foreach name {xnb_dummy_left xpbn xref xnb_dummy_right} {
     set x [expr {$x + 1.145}]
     device $name $nfet n $x 4 2 1
     set x [expr {$x + 1.145 + 1.2}]
 }
 
-# place the NCAS diode units and the NMOS switches
+# place the NCAS diode units with their PCAS copy between them, then the NMOS switches
 set x [expr {$x + 0.8}]
-foreach name {xncd1 xncd2} {
+foreach name {xncd1 xpcn xncd2} {
     set x [expr {$x + 3.145}]
     device $name $nfet n $x 1 6 1
     set x [expr {$x + 3.145 + 1.2}]
@@ -205,9 +205,9 @@ foreach name {xpb_dummy_left xpbd1 xncp xpbd2 xpb_dummy_right} {
     set x [expr {$x + 1.145 + 1.2}]
 }
 
-# place the PCAS diode units and the PMOS switches
+# place the PCAS diode and the PMOS switches
 set x [expr {$x + 0.8}]
-foreach name {xpcd1 xpcd2 xpcd3 xpcd4} {
+foreach name {xpcd} {
     set x [expr {$x + 2.145}]
     device $name $pfet p $x 2 4 1
     set x [expr {$x + 2.145 + 1.2}]
@@ -231,7 +231,7 @@ erase pwell
 # wire the NB units
 puts "bias: wiring"
 foreach name {xnb_dummy_left xnb_dummy_right xpb_dummy_left xpb_dummy_right} { dummy $name }
-foreach {name drain gate} {xref IBIAS IBIAS xpbn PB NB xpcn PCAS NB} {
+foreach {name drain gate} {xref IBIAS IBIAS xpbn PB NB} {
     strip $name 0 $drain
     strip $name 1 VSS
     gate $name $gate
@@ -245,16 +245,14 @@ foreach {name drain} {xpbd1 PB xpbd2 PB xncp NCAS} {
 }
 
 # wire the cascode diodes
-foreach name {xncd1 xncd2} {
-    strip $name 0 NCAS
+foreach {name drain} {xncd1 NCAS xpcn PCAS xncd2 NCAS} {
+    strip $name 0 $drain
     strip $name 1 VSS
     gate $name NCAS
 }
-foreach name {xpcd1 xpcd2 xpcd3 xpcd4} {
-    strip $name 0 PCAS
-    strip $name 1 VDD
-    gate $name PCAS
-}
+strip xpcd 0 PCAS
+strip xpcd 1 VDD
+gate xpcd PCAS
 
 # wire the switches, each gate taken out past its rail strip
 foreach {name drain gate} {xnboff NB ENB xncoff NCAS ENB xinvn ENB EN} {
