@@ -94,12 +94,11 @@ proc pad_y {name} {
 # carry a pin on metal 2 to its net's track and drop a via there
 set risers {}
 proc riser {x y net} {
-    global risers
+    global risers track_ends
     set ytrack [track_y $net]
     rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
     via2 $x $ytrack
     lappend risers [list $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}] $net]
-    global track_ends
     lappend track_ends($net) $x
 }
 
@@ -206,12 +205,9 @@ foreach name {xpb_dummy_left xpbd1 xncp xpbd2 xpb_dummy_right} {
 }
 
 # place the PCAS diode and the PMOS switches
-set x [expr {$x + 0.8}]
-foreach name {xpcd} {
-    set x [expr {$x + 2.145}]
-    device $name $pfet p $x 2 4 1
-    set x [expr {$x + 2.145 + 1.2}]
-}
+set x [expr {$x + 0.8 + 2.145}]
+device xpcd $pfet p $x 2 4 1
+set x [expr {$x + 2.145 + 1.2}]
 foreach {name gap} {xpboff 1.0 xpcoff 0 xinvp 0 xnbp 0.6} {
     set x [expr {$x + 0.465 + $gap}]
     device $name $pfet p $x 1 0.35 1
@@ -295,10 +291,9 @@ for {set i 0} {$i < $count} {incr i} {
 
 # label the ports
 puts "bias: labelling ports"
-set xlabel [expr {$left + 0.6}]
 foreach net {IBIAS EN NB NCAS PB PCAS} {
     set y [track_y $net]
-    box [um [expr {-0.5 - 0.0}]] [um [expr {$y - 0.1}]] [um 0.0] [um [expr {$y + 0.1}]]
+    box [um -0.5] [um [expr {$y - 0.1}]] [um 0.0] [um [expr {$y + 0.1}]]
     label $net c metal3
     port make
 }

@@ -94,12 +94,11 @@ proc pad_y {name} {
 # carry a pin on metal 2 to its net's track and drop a via there
 set risers {}
 proc riser {x y net} {
-    global risers
+    global risers track_ends
     set ytrack [track_y $net]
     rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ytrack
     via2 $x $ytrack
     lappend risers [list $x [expr {min($y, $ytrack)}] [expr {max($y, $ytrack)}] $net]
-    global track_ends
     lappend track_ends($net) $x
 }
 
