@@ -17,7 +17,7 @@ xnboff NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 
 * PB line, 10 uA from a full NB unit into two PB units in parallel
 * Built from the line units themselves, so that every PB unit copies exactly half. A half-width
-* copy into one unit, as first sized, ran 7 to 13% low because the two widths fall in different
+* copy into one unit, as first sized, ran 4 to 13% low because the two widths fall in different
 * model bins.
 xpbn PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpbd1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -37,6 +37,7 @@ xncoff NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 * W of 2 um splits the 1.62 V headroom between the source unit and its cascode. At 1 um
 * the cascode fell 70 mV out of saturation at the ramp's top at ff, 1.62 V and 70 C.
 * Its current is a copy of one NCAS diode unit, which stands between the two in their row.
+* A quarter-width copy of the NB unit, as first sized, ran 8 to 24% low.
 xpcn PCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpcoff PCAS EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
