@@ -61,17 +61,4 @@ xenable_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 
 * narrow and long for low leakage and junction load
 xclamp RAMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* wire estimates
-cw_refp REFP VSS 5f
-cw_refm REFM VSS 5f
-cw_source_mid source_mid VSS 5f
-cw_source_out source_out VSS 5f
-cw_copy_mid copy_mid VSS 5f
-cw_sink_gate sink_gate VSS 10f
-cw_reference_mid reference_mid VSS 5f
-cw_sink_mid sink_mid VSS 5f
-cw_sink_out sink_out VSS 5f
-cw_source_dump source_dump VSS 3f
-cw_sink_dump sink_dump VSS 3f
-cw_enb ENB VSS 2f
 .ends current_source
