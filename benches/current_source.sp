@@ -15,6 +15,10 @@ xbias VDD 0 IBIAS EN NB PB NCAS PCAS bias
 * Both copies below hold a REFP reference unit, so the pin takes twice the signal current.
 iin REFP 0 6u
 
+* The ideal sink can leave the operating point at a false state with both
+* reference units off, so the solution starts near their diode voltage.
+.nodeset v(REFP)={vdd/2}
+
 * hold the ramp of a static copy at a fraction of VDD, direction through 1 kOhm
 eramp RAMPS 0 VDD 0 0.3333333
 edn DNS0 0 VDD 0 0
@@ -119,7 +123,9 @@ let half = 0.5*v(VDD)[0]
 let low = 0.1*v(VDD)[0]
 let high = 0.9*v(VDD)[0]
 meas tran td_reset_s trig v(RESET) val=$&half rise=1 targ i(vsense) val=0 fall=1
-meas tran td_set_s trig v(SET) val=$&half rise=1 targ i(vsense) val=0 rise=1
+* The ramp current crosses zero up and down within a nanosecond at the RESET edge, as
+* the sink's node shares its charge with the ramp, so the SET reversal is sought after 300 ns.
+meas tran td_set_s trig v(SET) val=$&half rise=1 targ i(vsense) val=0 rise=1 td=300n
 meas tran out_rise_s trig v(OUT) val=$&low rise=1 targ v(OUT) val=$&high rise=1
 meas tran out_fall_s trig v(OUT) val=$&high fall=1 targ v(OUT) val=$&low fall=1
 let td_switch_ns = 1e9*max(td_reset_s, td_set_s)
