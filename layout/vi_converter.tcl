@@ -80,16 +80,16 @@ proc unit_x {position} {
     expr {($position - 5.5) * $pitch}
 }
 
-# pass device and control column, left of the row's FB end
+# pass device left of the row's FB end, the control column below it
 set xpass -10.0
 set ypass 19.5
-set xcol -16.0
-set ygoff 19.5
-set yinvn 15.0
-set yinvp 10.0
+set xcol -10.0
+set ygoff 14.5
+set yinvn 11.5
+set yinvp 7.5
 
 # ring centre lines
-set ring_left -19.0
+set ring_left -13.5
 set ring_right 7.6
 set ring_bottom [expr {-$head_outer - 0.6}]
 set ring_top [expr {$head_outer + 0.6}]
@@ -207,7 +207,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     VSS locali 0.0 [expr {$ring_bottom - 0.05}] 1.0 [expr {$ring_bottom + 0.05}] \
     VSS metal1 -3.0 [expr {$ring_bottom - 0.05}] -2.0 [expr {$ring_bottom + 0.05}] \
     VDD metal1 [expr {$xinvp_source - 0.1}] [expr {$yinvp - 0.4}] [expr {$xinvp_source + 0.1}] [expr {$yinvp - 0.1}] \
-    EN metal2 [expr {$xen - 0.13}] 12.0 [expr {$xen + 0.13}] 12.4 \
+    EN metal2 [expr {$xen - 0.13}] 9.6 [expr {$xen + 0.13}] 10.0 \
     GATE metal2 [expr {$xgate_drop - 0.13}] 20.5 [expr {$xgate_drop + 0.13}] 20.9 \
     FB metal2 -7.0 [expr {$yfb - 0.18}] -6.6 [expr {$yfb + 0.18}] \
     REFP metal2 [expr {$xpass - 0.4}] [expr {$yrefp - 0.18}] [expr {$xpass + 0.4}] [expr {$yrefp + 0.18}]] {
