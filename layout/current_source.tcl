@@ -89,35 +89,34 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8_lvt
 
 # matched units: name, finger width, drain net, cascode drain net, met2 track of the drain net
-# Each unit is two finger pairs of the row, each pair under its own cascode pair,
-# whose fingers are 5 um wide in the PMOS row and 2.5 um in the NMOS row.
+# Each unit is two single fingers of its row, mirrored about the row's centre, each
+# under its own two-finger cascode.
 set pmos_units {
-    xref    5 REFM       REFP       3.5
-    xsource 5 source_mid source_out 4.1
-    xcopy   5 copy_mid   sink_gate  4.7
+    xref    10 REFM       REFP       8.5
+    xsource 10 source_mid source_out 9.1
+    xcopy   10 copy_mid   sink_gate  9.7
 }
 set nmos_units {
-    xreference 2.5 reference_mid sink_gate -17.6
-    xsink      2.5 sink_mid      sink_out  -17.0
+    xreference 5 reference_mid sink_gate -16.55
+    xsink      5 sink_mid      sink_out  -15.95
 }
 set pmos_order {xref xsource xcopy xcopy xsource xref}
 set nmos_order {xreference xsink xsink xreference}
 
-# row geometry: unit length, cascode length, pair pitch
+# row geometry: unit length, cascode length, finger pitch
 set unit_l 10
 set cas_l 1
-set pair_pitch 21.18
-set dummy_offset [expr {$unit_l + 0.29 + 0.6 + ($unit_l + 0.29) / 2.0}]
+set finger_pitch [expr {$unit_l + 0.29 + 0.6}]
 set cas_dummy_offset [expr {$cas_l + 0.29 + 0.6 + ($cas_l + 0.29) / 2.0}]
 
 # row centres and met2 tracks
-set yp_unit 0.0
-set yp_cas 8.0
+set yp_unit 2.5
+set yp_cas 12.5
 set yn_unit -20.0
 set yn_cas -14.5
-set tracks_p {REFP 11.5 source_out 12.3 sink_gate 13.1 RAMP 13.9 source_dump 14.7 ENB 15.5}
+set tracks_p {REFP 16.0 source_out 16.8 sink_gate 17.6 RAMP 18.4 source_dump 19.2 ENB 20.0}
 set tracks_n {sink_gate -12.3 sink_out -11.5 RAMP -10.7 sink_dump -9.9 source_dump -9.1 ENB -8.3 VDD -7.5}
-set gates_p {DN 2.6 DNB 1.8 PCAS 1.0 EN 0.2}
+set gates_p {DN 4.6 DNB 3.8 PCAS 3.0 EN 2.2}
 set gates_n {DN -19.6 DNB -20.4 NCAS -21.2 EN -22.0 ENB -22.8}
 array set track_p $tracks_p
 array set track_n $tracks_n
@@ -125,12 +124,12 @@ array set gate_p $gates_p
 array set gate_n $gates_n
 
 # ring centre lines
-set p_ring {-76.0 -4.0 110.6 16.6}
-set n_ring {-55.0 -24.0 110.6 -6.3}
+set p_ring {-45.0 -4.0 77.6 21.1}
+set n_ring {-34.0 -24.0 77.6 -6.3}
 
 # switches, dumps, clamp and enable inverter: name, type, x, w, l, left, right, gate
 # A net of "VDD" or "VSS" on a strip runs to the ring; a gate of "tie" joins the right strip.
-set switch_x0 80.0
+set switch_x0 47.0
 set pmos_small {
     xsource_to_ramp   0.0 4    0.5  source_out  RAMP        DN
     xsource_to_dump   2.5 4    0.5  source_out  source_dump DNB
@@ -147,45 +146,55 @@ set nmos_small {
     xclamp           17.5 0.5 1   VSS       RAMP        ENB
     xsource_dump     20.5 1  2    VSS       source_dump tie
 }
-set yp_small 6.0
+set yp_small 8.0
 set yn_small -17.0
 
 # met3 columns that join the two halves
-set column_x0 104.0
+set column_x0 71.0
 set columns {RAMP source_dump ENB DN DNB EN VDD}
 
-proc pair_x {position count} {
-    global pair_pitch
-    expr {($position - ($count - 1) / 2.0) * $pair_pitch}
+proc finger_x {position count} {
+    global finger_pitch
+    expr {($position - ($count - 1) / 2.0) * $finger_pitch}
 }
 
-# Place one matched row of finger pairs with its cascode row and dummies
-proc matched_row {prefix type order units y_unit y_cas cas_w} {
-    global unit_l cas_l dummy_offset cas_dummy_offset
+# Find a finger's source and drain strips: drains face the row's centre
+proc finger_strips {position count} {
+    global unit_l
+    set x [finger_x $position $count]
+    set left [strip $x 1 $unit_l 0]
+    set right [strip $x 1 $unit_l 1]
+    if {$position < $count / 2} { return [list $left $right] }
+    return [list $right $left]
+}
+
+# Place one matched row of single fingers with its cascode row and dummies
+proc matched_row {prefix type order units y_unit y_cas nominal cas_w} {
+    global unit_l cas_l finger_pitch cas_dummy_offset
     array set width {}
     foreach {name w drain out ymid} $units { set width($name) $w }
     set count [llength $order]
     set seen {}
     for {set i 0} {$i < $count} {incr i} {
         set name [lindex $order $i]
-        set x [pair_x $i $count]
+        set x [finger_x $i $count]
         set copy [expr {[lsearch -all $seen $name] eq "" ? "a" : "b"}]
         lappend seen $name
-        device ${name}_$copy $type $x $y_unit [list w $width($name) l $unit_l nf 2 botc 0]
+        device ${name}_$copy $type $x $y_unit [list w $width($name) l $unit_l nf 1 botc 0]
         device ${name}_cascode_$copy $type $x $y_cas [list w $cas_w l $cas_l nf 2 topc 0]
     }
-    set edge [pair_x [expr {$count - 1}] $count]
+    set edge [finger_x [expr {$count - 1}] $count]
     foreach side {-1 1} end {left right} {
-        device ${prefix}_dummy_$end $type [expr {$side * ($edge + $dummy_offset)}] $y_unit \
-            [list w $cas_w l $unit_l nf 1 botc 0]
+        device ${prefix}_dummy_$end $type [expr {$side * ($edge + $finger_pitch)}] $y_unit \
+            [list w $nominal l $unit_l nf 1 botc 0]
         device ${prefix}_cascode_dummy_$end $type [expr {$side * ($edge + $cas_dummy_offset)}] $y_cas \
             [list w $cas_w l $cas_l nf 1 topc 0]
     }
 }
 
 # Wire one matched row: rails, gate straps, unit drains to cascode sources, cascode drains to tracks
-proc wire_row {type order units y_unit y_cas cas_w rail tracks_name} {
-    global unit_l cas_l dummy_offset cas_dummy_offset
+proc wire_row {type order units y_unit y_cas nominal cas_w rail tracks_name} {
+    global unit_l cas_l finger_pitch cas_dummy_offset
     upvar #0 $tracks_name track
     array set width {}
     array set out {}
@@ -197,37 +206,36 @@ proc wire_row {type order units y_unit y_cas cas_w rail tracks_name} {
     set count [llength $order]
     set pitch [expr {$unit_l + 0.29}]
     set cas_gate [expr {$y_cas - [gate_offset $type $cas_w]}]
-    set strap [expr {$y_unit + [gate_offset $type $cas_w]}]
+    set strap [expr {$y_unit + [gate_offset $type $nominal]}]
     set rail_y [lindex $rail 0]
+    set ysource [expr {$y_cas - $cas_w / 2.0 + 0.35}]
 
     for {set i 0} {$i < $count} {incr i} {
         set name [lindex $order $i]
-        set x [pair_x $i $count]
+        set x [finger_x $i $count]
         set w $width($name)
-        set bottom [expr {$y_unit - $w / 2.0}]
+        lassign [finger_strips $i $count] xs xd
+        set drains($i) $xd
 
-        # run the outer strips to the rail
-        foreach k {0 2} { vwire m1 [strip $x 2 $unit_l $k] $rail_y $bottom }
+        # run the source strip to the rail
+        vwire m1 $xs $rail_y [expr {$y_unit - $w / 2.0}]
 
-        # lift a narrow unit's gate contacts to the strap
+        # lift a narrow unit's gate contact to the strap
         set gate [expr {$y_unit + [gate_offset $type $w]}]
         if {$gate < $strap - 0.01} {
-            foreach j {0 1} {
-                set fx [finger $x 2 $unit_l $j]
-                rect m1 [expr {$fx - 4.98}] [expr {$gate - 0.115}] [expr {$fx + 4.98}] $strap
-            }
+            rect m1 [expr {$x - 4.98}] [expr {$gate - 0.115}] [expr {$x + 4.98}] $strap
         }
 
-        # join the unit drain to the cascode sources on met3, and to the unit's other pair on met2
+        # join the drain to the cascode sources on met3, and to the unit's other finger on met2
+        # The met3 is as wide as the via pads, so that no notch forms between them.
         set ydrain [expr {$y_unit + $w / 2.0 - 0.35}]
-        set ysource [expr {$y_cas - $cas_w / 2.0 + 0.35}]
-        stack $x $ydrain
-        vwire m3 $x $ydrain $ysource
-        via2 $x $ysource
+        stack $xd $ydrain
+        rect m3 [expr {$xd - 0.2}] [expr {$ydrain - 0.2}] [expr {$xd + 0.2}] [expr {$ysource + 0.2}]
+        via2 $xd $ysource
         foreach k {0 2} { via1 [strip $x 2 $cas_l $k] $ysource }
-        hwire m2 [strip $x 2 $cas_l 0] [strip $x 2 $cas_l 2] $ysource
-        via2 $x $mid($name)
-        lappend pairs($name) $x
+        hwire m2 [expr {min($xd, $x - $cas_l - 0.29)}] [expr {max($xd, $x + $cas_l + 0.29)}] $ysource
+        via2 $xd $mid($name)
+        lappend fingers($name) $xd
 
         # raise the cascode drain to its track
         set ytrack $track($out($name))
@@ -235,27 +243,33 @@ proc wire_row {type order units y_unit y_cas cas_w rail tracks_name} {
         via1 $x $ytrack
     }
 
-    # run each unit's drain track between its two pairs
-    foreach name [array names pairs] {
-        hwire m2 [lindex $pairs($name) 0] [lindex $pairs($name) end] $mid($name)
+    # merge the met3 of the two centre drains, which are 0.6 um apart on one net
+    set left [expr {$count / 2 - 1}]
+    set right [expr {$count / 2}]
+    set ydrain [expr {$y_unit + $nominal / 2.0 - 0.35}]
+    rect m3 $drains($left) [expr {$ydrain - 0.2}] $drains($right) [expr {$ysource + 0.2}]
+
+    # run each unit's drain track between its two fingers
+    foreach name [array names fingers] {
+        hwire m2 [lindex $fingers($name) 0] [lindex $fingers($name) end] $mid($name)
     }
 
     # strap the unit gates and the cascode gates on met1
-    set first [expr {[pair_x 0 $count] - $pitch + 0.175}]
-    set last [expr {[pair_x [expr {$count - 1}] $count] + $pitch - 0.175}]
+    set first [expr {[finger_x 0 $count] - $pitch / 2.0 + 0.175}]
+    set last [expr {[finger_x [expr {$count - 1}] $count] + $pitch / 2.0 - 0.175}]
     rect m1 $first [expr {$strap - 0.115}] $last [expr {$strap + 0.115}]
-    set first [expr {[pair_x 0 $count] - $cas_l - 0.29 + 0.175}]
-    set last [expr {[pair_x [expr {$count - 1}] $count] + $cas_l + 0.29 - 0.175}]
+    set first [expr {[finger_x 0 $count] - $cas_l - 0.29 + 0.175}]
+    set last [expr {[finger_x [expr {$count - 1}] $count] + $cas_l + 0.29 - 0.175}]
     rect m1 $first [expr {$cas_gate - 0.115}] $last [expr {$cas_gate + 0.115}]
 
     # tie the dummies' gates to their strips and the strips to the rails
-    set edge [pair_x [expr {$count - 1}] $count]
+    set edge [finger_x [expr {$count - 1}] $count]
     foreach side {-1 1} {
-        set x [expr {$side * ($edge + $dummy_offset)}]
+        set x [expr {$side * ($edge + $finger_pitch)}]
         set half [expr {$pitch / 2.0 + 0.115}]
         rect m1 [expr {$x - $half}] [expr {$strap - 0.6}] [expr {$x + $half}] [expr {$strap + 0.115}]
         foreach k {0 1} {
-            vwire m1 [strip $x 1 $unit_l $k] $rail_y [expr {$y_unit - $cas_w / 2.0}]
+            vwire m1 [strip $x 1 $unit_l $k] $rail_y [expr {$y_unit - $nominal / 2.0}]
         }
         set x [expr {$side * ($edge + $cas_dummy_offset)}]
         set half [expr {($cas_l + 0.29) / 2.0 + 0.115}]
@@ -267,10 +281,10 @@ proc wire_row {type order units y_unit y_cas cas_w rail tracks_name} {
     return [list $strap $cas_gate]
 }
 
-# place the PMOS row, A B C C B A by pairs, and the NMOS row, A B B A
+# place the PMOS row, A B C C B A, and the NMOS row, A B B A
 puts "current_source: placing the matched rows"
-matched_row p $pfet $pmos_order $pmos_units $yp_unit $yp_cas 5
-matched_row n $nfet $nmos_order $nmos_units $yn_unit $yn_cas 2.5
+matched_row p $pfet $pmos_order $pmos_units $yp_unit $yp_cas 10 5
+matched_row n $nfet $nmos_order $nmos_units $yn_unit $yn_cas 5 2.5
 
 # place the switches, dumps, clamp and enable inverter, gates below
 puts "current_source: placing the switches"
@@ -291,39 +305,40 @@ ring $x1 $y1 $x2 $y2 psd psc psub
 
 # wire the matched rows
 puts "current_source: wiring the matched rows"
-lassign [wire_row $pfet $pmos_order $pmos_units $yp_unit $yp_cas 5 \
+lassign [wire_row $pfet $pmos_order $pmos_units $yp_unit $yp_cas 10 5 \
     [list [lindex $p_ring 1] [lindex $p_ring 3]] track_p] p_strap p_cas_gate
-lassign [wire_row $nfet $nmos_order $nmos_units $yn_unit $yn_cas 2.5 \
+lassign [wire_row $nfet $nmos_order $nmos_units $yn_unit $yn_cas 5 2.5 \
     [list [lindex $n_ring 1] [lindex $n_ring 3]] track_n] n_strap n_cas_gate
 
 # run the output tracks along each row
-set last_pair [pair_x 5 6]
-hwire m2 [pair_x 0 6] [pair_x 5 6] $track_p(REFP)
-hwire m2 [pair_x 1 6] [pair_x 4 6] $track_p(source_out)
-hwire m2 [pair_x 2 6] [pair_x 3 6] $track_p(sink_gate)
-hwire m2 [pair_x 0 4] [pair_x 3 4] $track_n(sink_gate)
-hwire m2 [pair_x 1 4] [pair_x 2 4] $track_n(sink_out)
+set xsink_gate [finger_x 0 4]
+hwire m2 [finger_x 0 6] [finger_x 5 6] $track_p(REFP)
+hwire m2 [finger_x 1 6] [finger_x 4 6] $track_p(source_out)
+hwire m2 $xsink_gate [finger_x 3 6] $track_p(sink_gate)
+hwire m2 [finger_x 0 4] [finger_x 3 4] $track_n(sink_gate)
+hwire m2 [finger_x 1 4] [finger_x 2 4] $track_n(sink_out)
 
 # drop REFP from its track to the unit gates at both ends of the row
-foreach x [list [finger [pair_x 0 6] 2 $unit_l 1] [finger [pair_x 5 6] 2 $unit_l 0]] {
+foreach x [list [finger_x 0 6] [finger_x 5 6]] {
     stack $x $p_strap
     vwire m3 $x $p_strap $track_p(REFP)
     stack $x $track_p(REFP)
 }
 
 # carry sink_gate from the copy cascodes to the NMOS row on met3
-set xsink_gate [finger [pair_x 1 4] 2 $unit_l 1]
+# The column stands over an NMOS reference finger, whose cascode drain is on the same net.
 stack $xsink_gate $track_p(sink_gate)
 stack $xsink_gate $track_n(sink_gate)
 stack $xsink_gate $n_strap
 vwire m3 $xsink_gate $n_strap $track_p(sink_gate)
 
 # bring PCAS and NCAS from the cascode straps to the switch gate tracks
-set xpcas [expr {$last_pair + 0.8}]
+set last_finger [finger_x 5 6]
+set xpcas [expr {$last_finger + 0.8}]
 stack $xpcas $p_cas_gate
 via2 $xpcas $gate_p(PCAS)
 vwire m3 $xpcas $gate_p(PCAS) $p_cas_gate
-set xncas [expr {[pair_x 3 4] + 0.8}]
+set xncas [expr {[finger_x 3 4] + 0.8}]
 stack $xncas $n_cas_gate
 via2 $xncas $gate_n(NCAS)
 vwire m3 $xncas $gate_n(NCAS) $n_cas_gate
@@ -383,8 +398,8 @@ foreach net $columns {
 foreach {net y} [concat $tracks_p $gates_p] {
     set xs [small_span $pmos_small $net]
     if {[info exists column($net)]} { lappend xs $column($net) }
-    if {$net eq "REFP"} { lappend xs [pair_x 5 6] }
-    if {$net eq "source_out"} { lappend xs [pair_x 4 6] }
+    if {$net eq "REFP"} { lappend xs [finger_x 5 6] }
+    if {$net eq "source_out"} { lappend xs [finger_x 4 6] }
     if {$net eq "PCAS"} { lappend xs $xpcas }
     if {[llength $xs] < 2 || $net eq "sink_gate"} { continue }
     hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
@@ -392,9 +407,8 @@ foreach {net y} [concat $tracks_p $gates_p] {
 foreach {net y} [concat $tracks_n $gates_n] {
     set xs [small_span $nmos_small $net]
     if {[info exists column($net)]} { lappend xs $column($net) }
-    if {$net eq "sink_out"} { lappend xs [pair_x 2 4] }
+    if {$net eq "sink_out"} { lappend xs [finger_x 2 4] }
     if {$net eq "NCAS"} { lappend xs $xncas }
-    if {$net eq "VDD"} { lappend xs [expr {$switch_x0 + 5.5 + 0.645}] }
     if {[llength $xs] < 2 || $net eq "sink_gate"} { continue }
     hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
 }
@@ -415,7 +429,7 @@ foreach net $columns {
 
 # label the ports
 puts "current_source: labelling ports"
-set port_x 70.0
+set port_x 40.0
 foreach {name layer x1 y1 x2 y2} [list \
     VDD metal1 0.0 [expr {[lindex $p_ring 3] - 0.05}] 1.0 [expr {[lindex $p_ring 3] + 0.05}] \
     VSS metal1 0.0 [expr {[lindex $n_ring 1] - 0.05}] 1.0 [expr {[lindex $n_ring 1] + 0.05}] \
