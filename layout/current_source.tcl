@@ -127,7 +127,7 @@ array set gate_n $gates_n
 set p_ring {-45.0 -4.0 77.6 21.1}
 set n_ring {-34.0 -24.0 77.6 -6.3}
 
-# switches, dumps, clamp and enable inverter: name, type, x, w, l, left, right, gate
+# switches, dumps, clamp and enable inverter: name, x from the first, w, l, left strip, right strip, gate
 # A net of "VDD" or "VSS" on a strip runs to the ring; a gate of "tie" joins the right strip.
 set switch_x0 47.0
 set pmos_small {
