@@ -55,5 +55,20 @@ end
 let i_ref_ua = 1e6*reference
 let current_source_mismatch_pct = 100*$worst
 print i_ref_ua current_source_mismatch_pct
+
+* signed errors at mid-ramp, for the full-scale spread under mismatch
+alterparam level=0.5
+alterparam dnstate=0
+reset
+op
+let source = abs(i(vramp))/i(vref)
+set source = "$&source"
+alterparam dnstate=1
+reset
+op
+let sink = abs(i(vramp))/i(vref)
+let source_error_pct = 100*($source - 1)
+let sink_error_pct = 100*(sink - 1)
+print source_error_pct sink_error_pct
 .endc
 .end

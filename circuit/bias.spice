@@ -34,12 +34,13 @@ xncd2 NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 
 xncoff NCAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PCAS, a long LVT PMOS diode at 2.5 uA, about 0.9 V below VDD
-* W of 2 um splits the 1.62 V headroom between the source unit and its cascode. At 1 um
-* the cascode fell 70 mV out of saturation at the ramp's top at ff, 1.62 V and 70 C.
+* W of 2.25 um splits the headroom between the source unit and its cascode. Each 0.1 um
+* moves about 7 mV from the unit (thinnest at ss, 1.98 V, 0 C) to the cascode (thinnest at
+* 1.62 V and 70 C), and 2.25 um leaves both near 60 mV over VDSAT.
 * Its current is a copy of one NCAS diode unit, which stands between the two in their row.
 * A quarter-width copy of the NB unit, as first sized, ran 8 to 24% low.
 xpcn PCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcd PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.25 l=4 as=0.653 ad=0.653 ps=5.08 pd=5.08
 xpcoff PCAS EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends bias

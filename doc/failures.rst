@@ -206,3 +206,81 @@ Comparator faults that no row caught by value
    within 20 mV, so the block row and the model bench failed there for want of a value rather
    than on a figure. The planted fault is a typed MIM unit instead, which fullscale_frequency
    catches by value. Both comparator runs were `signoff sim` on a patched copy on 2026-12-23.
+
+Drawing every block
+-------------------
+
+These failures were met while the op-amp, bias, V-I converter, current source, latch and
+timing capacitor were drawn. Figures are from each block's own configuration unless another
+run is named.
+
+Bias copies in other model bins
+   The PB line's half-width NMOS copy (w=2) and the PCAS line's quarter-width copy (w=1)
+   fall in other model bins than the w=4 unit, so on the schematic the line currents ran 4 to
+   13% and 8 to 24% low, and bias_line_error read 14.6, 24.1 and 8.3% (tt, slow, fast). Each
+   ratio is now made of whole units: a full NB unit feeds two PB diode units, a full PB unit
+   feeds two NCAS diode units, and a copy of one NCAS unit feeds the PCAS diode. The row now
+   reads 1.8, 2.3 and 3.6%. The bias draws 27.5 uA in place of 20 uA, and the converter's
+   supply current at tt rose from 81.8 to 91.8 uA. Series stacks of units were tried first and
+   ran 6 to 20% low through body effect.
+
+Source cascode short of headroom after the bias correction
+   With PCAS fed its full 2.5 uA, the source cascode kept 43.7 mV over VDSAT at ff, 1.62 V,
+   70 C and 42.7 mV at fs, 1.62 V, 70 C, passives low, under the design review's 50 mV, while
+   the source unit rose to 76 mV at ss, 1.98 V, 0 C, passives low (headroom bench, schematic).
+   The PCAS diode's width moves about 7 mV from one to the other for each 0.1 um: at 3 um the
+   unit fell to 15 mV, at 2.4 um it kept 48 mV and the cascode 73 mV. It is now 2.25 um.
+
+Headroom probes lost on extracted blocks
+   The headroom bench read VDS and VDSAT of named devices, which extraction renames. It now
+   takes VDS from the schematic's net names, which the extracted netlist keeps, and VDSAT from
+   a replica kit device in the bench, driven at the same terminal voltages by unity-gain
+   sources. At tt, slow and fast on the schematic every margin agreed with the old probes
+   within 1 mV.
+
+Resistors extracted as generic poly
+   The op-amp's GDS was written after Magic's full DRC check, which dropped the resistors'
+   implant, so they extracted as res_generic_po. The GDS is now written before the check.
+
+MIM plates shorted or split in the op-amp
+   Metal 3 painted over the Miller capacitor's units replaced their top plates, which share
+   that plane, and a metal 4 bar crossed the bottom-plate contacts. The joints are now on
+   metal 3 only in the gaps, and one metal 4 bar above the array joins the two columns, which
+   the generator had left as two top-plate nets.
+
+Routing shorts and spacing in the op-amp and bias
+   Metal 2 risers from the NMOS and PMOS rows shared a column and shorted EN to NB and PB to
+   PCAS, so the PMOS row is offset by 0.6 um and the script reports risers that come too
+   close. Via landings stuck 15 nm out of 0.3 um metal 3 tracks (m3.2), and resistor units at
+   1.5 um pitch left narrow RPM gaps (rpm.1a). The tracks are 0.34 um wide and the resistors
+   stand at the divider's 1.17 um pitch.
+
+Current-source stacks split in LVS
+   Each finger's unit-to-cascode node was a net of its own, so the stacks did not match the
+   schematic, and a via1 under a cascode's source bar shorted it to the drain. A metal 2 track
+   now joins each unit's drain nodes, and that point has a via2 only.
+
+False operating point in the current-source benches
+   An ideal 3 uA sink on REFP gave an operating point with REFP at -930 kV at the slow corner,
+   and benches/current_source.sp read 0.08 uA there. Both benches now set a nodeset of VDD/2
+   on REFP. With the source extracted, the SET reversal was timed from the wrong zero crossing
+   (about -200 ns), so it is now sought after 300 ns.
+
+MIM top plate reached from above
+   Via4 and metal 4 drawn on a generated unit's top plate failed Magic's rules between
+   subcells. Facing plates are now bridged on metal 4 in the gap between them, with the via
+   there.
+
+Timing capacitor read high by extraction
+   With the generator's full top-plate contact, the extracted capacitance at the fast corner
+   was 12.03 pF against the block row's 11.81 pF. Magic's tech file puts the MIM layer in a
+   plane of its own and counts the metal 4 contact over each plate against the metal 3 bottom
+   plate (84 aF/um2), which the MIM plate shields in silicon. Each top plate is now contacted
+   over its inner 30% on its bridge side, which leaves 184 fF of wiring. About 150 fF of that
+   is still the same count, so the extracted converter runs about 1.4% slower than the layout
+   would.
+
+Latch metal spacing
+   Notches between two via2 pads on one riser and between via1 and via2 pads on drain jogs
+   broke the metal 2 and metal 3 spacing rules. Risers and jogs are now as wide as their
+   pads.

@@ -206,7 +206,7 @@ foreach name {xpb_dummy_left xpbd1 xncp xpbd2 xpb_dummy_right} {
 
 # place the PCAS diode and the PMOS switches
 set x [expr {$x + 0.8 + 2.145}]
-device xpcd $pfet p $x 2 4 1
+device xpcd $pfet p $x 2.25 4 1
 set x [expr {$x + 2.145 + 1.2}]
 foreach {name gap} {xpboff 1.0 xpcoff 0 xinvp 0 xnbp 0.6} {
     set x [expr {$x + 0.465 + $gap}]

@@ -11,14 +11,14 @@ puts "timing_cap: drawing"
 
 # MIM units: name, column, row, side of the square in um
 set units {
-    xc1 0 0 25.19
-    xc2 1 0 25.19
-    xc3 2 0 25.19
-    xc4 3 0 25.19
-    xc5 0 1 25.19
-    xc6 1 1 25.19
-    xc7 2 1 25.19
-    xc8 3 1 25.19
+    xc1 0 0 24.97
+    xc2 1 0 24.97
+    xc3 2 0 24.97
+    xc4 3 0 24.97
+    xc5 0 1 24.97
+    xc6 1 1 24.97
+    xc7 2 1 24.97
+    xc8 3 1 24.97
 }
 
 # capacitor centres of the columns and rows
@@ -35,7 +35,7 @@ set mim_reach 13.525
 set strap 1.6
 
 # resistor row: the compensation resistor between two dummy strips
-set res_length 3.68
+set res_length 3.59
 set res_pitch 1.17
 set res_y -35.0
 set head_via 2.84
