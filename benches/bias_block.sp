@@ -27,7 +27,7 @@ rncasd NCASS NCASD 1k
 xncasrep NCASD NCAS 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 epcasd PCASS 0 PCAS 0 1
 rpcasd PCASS PCASD 1k
-xpcasrep PCASD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcasrep PCASD PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.25 l=4 as=0.653 ad=0.653 ps=5.08 pd=5.08
 
 .save NB PB NCAS PCAS NBS NBD PBS PBD NCASS NCASD PCASS PCASD
 

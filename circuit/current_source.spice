@@ -45,7 +45,7 @@ xsink_to_dump sink_out DNB sink_dump VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=
 * source dump, NMOS diode
 * A 2.5 uA copy of the PCAS diode holds the node near its loaded level while idle.
 xsource_dump source_dump source_dump VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsource_dump_keep source_dump PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsource_dump_keep source_dump PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.25 l=4 as=0.653 ad=0.653 ps=5.08 pd=5.08
 
 * sink dump, NMOS follower from VDD
 * Its VGS moves little between corners, so the node sits near VDD/2 as the ramp window does.

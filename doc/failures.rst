@@ -230,6 +230,9 @@ Source cascode short of headroom after the bias correction
    the source unit rose to 76 mV at ss, 1.98 V, 0 C, passives low (headroom bench, schematic).
    The PCAS diode's width moves about 7 mV from one to the other for each 0.1 um: at 3 um the
    unit fell to 15 mV, at 2.4 um it kept 48 mV and the cascode 73 mV. It is now 2.25 um.
+   The current source's dump keeper and the bias bench's replica are copies of that diode, so
+   they were widened with it, after bias_line_error read 9.0 to 12.6% with the copies left at
+   2 um.
 
 Headroom probes lost on extracted blocks
    The headroom bench read VDS and VDSAT of named devices, which extraction renames. It now

@@ -133,7 +133,7 @@ set switch_x0 47.0
 set pmos_small {
     xsource_to_ramp   0.0 4    0.5  source_out  RAMP        DN
     xsource_to_dump   2.5 4    0.5  source_out  source_dump DNB
-    xsource_dump_keep 6.5 2    4    VDD         source_dump PCAS
+    xsource_dump_keep 6.5 2.25 4    VDD         source_dump PCAS
     xroff             12.5 0.42 4   VDD         REFP        EN
     xenable_p         16.5 1   0.35 VDD         ENB         EN
 }
