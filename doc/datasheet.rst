@@ -19,13 +19,13 @@ with +I and -I, and two comparators reverse the current when the ramp reaches VD
 
 The comparators and the latch reverse the current some 20 to 28 ns after each threshold
 crossing, which would bow the transfer curve by about 0.25% to 0.75% of full scale. A
-2.26 kOhm res_high_po resistor in series with the MIM units, inside the timing capacitor
+2.22 kOhm res_high_po resistor in series with the MIM units, inside the timing capacitor
 block, makes each crossing come r*C early and removes about 0.5% of that bow at every
 corner, because r tracks R.
 
-The converter is not trimmed. R*C is centred on the extracted comparators and divider with
-the compensation in place, so that the slow and fast corners keep equal margins inside the
-specification's 250 kHz +-30%.
+The converter is not trimmed. R*C is centred on the nine extracted blocks with the
+compensation in place, so that the fast corner and the highest full scales keep about the same
+margin, in mismatch sigmas, inside the specification's 250 kHz +-30%.
 
 Block diagram
 -------------
@@ -109,8 +109,8 @@ whose output is the slowest.
 
 .. figure:: datasheet_startup.png
 
-   EN and OUT at full scale at the typical corner, from the startup testbench with the
-   comparators and divider extracted and the other blocks schematic. Run A of the table,
+   EN and OUT at full scale at the typical corner, from the startup testbench with every
+   block extracted. Run A of the table,
    ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
 
 Transfer function and linearity
@@ -127,7 +127,7 @@ them from block simulations at the same corner.
 .. figure:: datasheet_transfer.png
 
    Output frequency against VIN/VDD at the three corners. The circles are the transistors
-   (linearity testbench, comparators and divider extracted, other blocks schematic), and the
+   (linearity testbench, every block extracted), and the
    lines are the errors-and-noise model at 101 inputs (model testbench). Run A,
    ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
 
@@ -135,7 +135,7 @@ them from block simulations at the same corner.
 
    Deviation from the line through the end points, in percent of full scale, with the
    specification's 1% limit and the 0.3% stretch goal. The circles are the transistors
-   (comparators and divider extracted, other blocks schematic) and the lines the model.
+   (every block extracted) and the lines the model.
    Run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-23.
 
 The stretch goal of 0.3% is met at every corner, with the least margin at the fast corner.
@@ -157,8 +157,8 @@ VIN/VDD = 1/4 at every corner.
    Full-scale frequency at the typical process against temperature at 1.8 V (run B,
    ``signoff sim signoff/vfc.toml fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3``)
    and against supply at 27 C with VIN = VDD/3 (run C, ``signoff sim signoff/vfc.toml
-   fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3``), comparators and divider
-   extracted, other blocks schematic. Made by ``make datasheet`` on 2026-12-23.
+   fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3``), every block
+   extracted. Made by ``make datasheet`` on 2026-12-23.
 
 Period jitter
 -------------
@@ -183,7 +183,8 @@ You should read the estimate with these limits in mind:
 - The two ramps' current noise is taken as uncorrelated, which the estimate cannot check.
 - ``make jitter-check`` runs the converter with seeded noise of 1 mV rms in series with each
   divider tap and compares the measured period spread with the formula. On 2026-12-23, with
-  the comparators and divider extracted, the formula read 8.0% high. That check covers the
+  only the comparators and divider drawn and extracted, the formula read 8.0% high. It was not
+  run again after the other blocks were drawn. That check covers the
   threshold terms and their weighting only.
 - The comparators' noise bandwidth and the current term come from .noise alone, and no
   transient checks them.
@@ -196,36 +197,29 @@ it is highest at the fast corner, still under the specification's limit.
 
    Period jitter at full scale by source, estimated from .noise. The blue bars come from the
    jitter testbench (run D, ``signoff sim signoff/vfc.toml jitter --corner tt --samples 0``,
-   comparators and divider extracted, other blocks schematic), and the orange bars from the
+   every block extracted), and the orange bars from the
    model at the typical corner (run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``). Made by ``make datasheet`` on 2026-12-23.
 
 Layout
 ------
 
-comparator_hi, comparator_lo and the divider are drawn in Magic from the kit's device
-generators and extracted. The other blocks are simulated from their schematics, with junction
-areas and estimated wire loads. The sign-off tool labels a run "schematic" while any block
-lacks a layout, so this datasheet calls the converter with its three drawn blocks extracted
-"extracted".
+Every block is drawn in Magic from the kit's device generators, one script a block, and
+simulated from its extracted netlist. The blocks are still joined by the schematic top level,
+with a 75 fF wire estimate on RAMP, because the converter is not drawn as one macro yet. Matched
+devices stand in common-centroid or interdigitated rows with dummies at the ends and guard
+rings, and the README's drawn-block table gives each block's arrangement, area and wiring. The
+nine blocks add up to 27,262 um2.
 
-comparator_hi's NMOS pair is one row of eight 4 um fingers in common centroid with a dummy at
-each end, over an interdigitated LVT mirror load. comparator_lo's LVT PMOS pair sits in its own
-n-well, as two cross-coupled rows of eight 7.5 um fingers with dummies. The divider's nine units
-stand in one row with a dummy at each end, placed so that each segment's centroid falls on the
-row's centre, with the enable switch beside it.
+.. figure:: layout_current_source.png
 
-.. figure:: layout_comparator_hi.png
+   The current source, with the REFP reference, source unit and copy in one common-centroid
+   PMOS row over the NMOS reference and sink, drawn by ``make pictures`` from the GDS that
+   ``make layout`` builds (2026-12-23).
 
-   comparator_hi, drawn by ``make pictures`` from the GDS that ``make layout`` builds
-   (2026-12-23).
+.. figure:: layout_timing_cap.png
 
-.. figure:: layout_comparator_lo.png
-
-   comparator_lo, drawn by ``make pictures`` (2026-12-23).
-
-.. figure:: layout_divider.png
-
-   The divider, drawn by ``make pictures`` (2026-12-23).
+   The timing capacitor, eight MIM units under a symmetric metal 5 strap with the compensation
+   resistor below, drawn by ``make pictures`` (2026-12-23).
 
 Regenerating this datasheet
 ---------------------------

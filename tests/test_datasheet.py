@@ -186,7 +186,7 @@ def test_read_parameters_round_trips_the_model_bench_and_fails_when_garbled(tmp_
 def test_netlist_kind_from_the_run_folder(tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    (netlists / "bias.schematic.spice").touch()
+    (netlists / "sky130_fd_sc_hd__dfxtp_1.schematic.spice").touch()
     for name in datasheet.DRAWN:
         (netlists / f"{name}.spice").touch()
     assert datasheet.netlist_kind(tmp_path) == "extracted"
@@ -212,7 +212,7 @@ def make_run(folder, command, cases, lines):
     (folder / "netlists").mkdir(parents=True)
     for name in datasheet.DRAWN:
         (folder / "netlists" / f"{name}.spice").touch()
-    (folder / "netlists" / "bias.schematic.spice").touch()
+    (folder / "netlists" / "sky130_fd_sc_hd__dfxtp_1.schematic.spice").touch()
     for case in cases:
         (folder / "spec" / case).mkdir(parents=True, exist_ok=True)
         (folder / "spec" / case / "run.log").write_text("ngspice\n")

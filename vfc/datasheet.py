@@ -21,12 +21,12 @@ from .post import read_ratios
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-DRAWN = ("comparator_hi", "comparator_lo", "divider")
+DRAWN = ("bias", "opamp", "vi_converter", "current_source", "divider", "comparator_hi", "comparator_lo", "latch", "timing_cap")
 CORNERS = ("tt", "slow", "fast")
 TYPICAL_VDD = 1.8
 
 KINDS = {
-    "extracted": "extracted (comparators and divider), other blocks schematic",
+    "extracted": "extracted (all nine blocks), schematic top level",
     "schematic": "schematic",
     "model": "model",
 }
@@ -542,8 +542,9 @@ def write_characteristics(path, table, runs):
         "Min and Max are the extremes over the corners or settings that were run, each with its corner,",
         "and Typ is the typical corner (tt, 1.8 V, 27 C). The limits are the specification's. Source is",
         "model for the errors-and-noise model, or the netlist that the transistors ran on. Extracted means",
-        "comparator_hi, comparator_lo and the divider from their layouts and the other blocks from their",
-        "schematics, which the sign-off tool labels schematic. Run names the run below that made the figure.",
+        "all nine blocks from their layouts, joined by the schematic top level, which the sign-off tool",
+        "labels schematic because the testbench's standard cells have no layout. Run names the run below",
+        "that made the figure.",
         "",
     ]
     lines += rst_table(header, table)
