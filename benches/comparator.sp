@@ -93,11 +93,12 @@ let td_lo_0p06_ns = (to_lo - tx_lo)*1e9
 print td_hi_0p06_ns td_lo_0p06_ns
 echo fifth slope done
 
+* Run 10 mV past the threshold, so that an offset of several sigma under mismatch still trips.
 alterparam slope=0.006e6
 alterparam lead=12m
-alterparam over=3m
+alterparam over=10m
 reset
-tran 0.5n 2.8u 0 2n
+tran 0.5n 4u 0 2n
 meas tran tx_hi when v(inphi)=v(refhi) td=100n cross=1
 meas tran to_hi when v(reset)=0.5*v(vdd) td=100n rise=1
 meas tran tx_lo when v(inplo)=v(reflo) td=100n cross=1

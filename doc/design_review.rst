@@ -120,7 +120,9 @@ with the fixes that are now in the circuit and benches.
        the source's and sink's unit and cascode margins and switch drops. REFP mirror units of
        W/L 2, a comparator_lo load of W/L 1.5, a wider PCAS diode and a longer NCAS diode
        keep 50 mV on every pair, tail, cascode and the pass device at every crossing but one:
-       the source unit keeps 32 mV at ss, 1.98 V, 0 C, passives low, which stays listed.
+       the source unit kept 32 mV at ss, 1.98 V, 0 C, passives low. With the bias lines built
+       from whole units and a PCAS diode of 2.25 um, every margin now keeps at least 58.5 mV
+       at every crossing with all blocks extracted.
      - headroom bench at the crossings (`make crossings`, doc/crossings.rst)
    * - DR-13
      - Fast corner: STAGE1 floated to VDD in power-down, so GATE waited about 3 us after EN

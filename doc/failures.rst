@@ -287,3 +287,9 @@ Latch metal spacing
    Notches between two via2 pads on one riser and between via1 and via2 pads on drain jogs
    broke the metal 2 and metal 3 spacing rules. Risers and jogs are now as wide as their
    pads.
+
+Comparator bench without a trip at the slowest slope under mismatch
+   With 30 mismatch samples at the slow corner (`signoff sim signoff/vfc.toml comparator
+   --corner slow --samples 30`), one sample gave no value: comparator_hi's offset there was
+   +4.3 mV, and the slowest ramp ran only 3 mV past its threshold, so the output never rose.
+   The slowest ramp now runs 10 mV past the threshold, over 4 us.

@@ -15,7 +15,7 @@ resistor divider. The period is 2*C*(VDD/3)/I, so
 
 The comparators take 14 to 28 ns over the corners to reverse the current after a threshold
 crossing. Each reversal costs twice that delay td, which bows the transfer curve by about
-td*f_FS. To cancel most of it, the timing capacitor block places a 2.26 kOhm res_high_po resistor
+td*f_FS. To cancel most of it, the timing capacitor block places a 2.22 kOhm res_high_po resistor
 r between RAMP, which the comparators, the switches and the clamp see, and the MIM units. RAMP
 leads the capacitor by the capacitor's share of I*r, I*r*C/C_ramp, while it moves at I/C_ramp,
 so each crossing comes r*C early, and the period is
@@ -24,16 +24,17 @@ so each crossing comes r*C early, and the period is
 
 where C is the MIM units' capacitance and C_ramp adds RAMP's own capacitance to it. Because r
 tracks R, the compensation removes the same fraction of bow, about 0.5% of full scale, at every
-corner. R*C is centred on the extracted comparators and divider with the compensation in place,
-so the typical full scale sits near 235 kHz and the slow and fast corners keep equal margins
-inside 250 kHz +-30%.
+corner. R*C is centred on the nine extracted blocks with the compensation in place, so the
+typical full scale sits near 235 kHz and the fast corner and the highest full scales keep about
+the same margin, in mismatch sigmas, inside 250 kHz +-30%.
 
 ```
  VIN --[opamp]--> pass NMOS --+-- R 200k --> VSS          (vi_converter)
           ^-------------------+
-               pass drain --> cascoded LVT PMOS reference (REFP)
+               pass drain REFP
                                |
-             current_source: cascoded PMOS source, NMOS sink, steering switches
+             current_source: cascoded LVT PMOS reference, source and copy in one row,
+                             NMOS sink, steering switches
                                |  DN (discharge) / DNB
    divider VHI -> comparator_hi -> RESET --+--> latch --> OUT (clock, to a flip-flop)
    divider VLO -> comparator_lo -> SET  ---+      |
@@ -59,38 +60,41 @@ the ramp reaches 2*VDD/3.
 
 ## Results
 
-comparator_hi, comparator_lo and the divider are drawn in Magic and extracted. The other blocks
-(bias, opamp, V-I converter, current source, latch and timing capacitor) are simulated from their
-schematics with junction areas and estimated wire loads, and the ramp net carries a 75 fF wire
-estimate in the top level. The sign-off tool labels a run "schematic" while any block of it lacks
-a layout, so the extracted column below is the converter with its three drawn blocks extracted.
+Every block of the converter is drawn in Magic and simulated from its extracted netlist: bias,
+opamp, vi_converter, current_source, divider, comparator_hi, comparator_lo, latch and
+timing_cap. The top level `circuit/vfc.spice` still joins them as a schematic, with a 75 fF wire
+estimate on RAMP, because the whole converter is not drawn as one macro yet. The sign-off tool
+labels these rows "schematic" because the function bench's two standard cells have no layout.
 
-The extracted figures come from `signoff run signoff/vfc.toml` on 2026-12-23 (the run that
-`make test` makes). The schematic figures come from `signoff sim signoff/vfc.toml function
-linearity ratiometric supply fullscale jitter startup --schematic` on the same day, in which the
-drawn blocks' schematics carry no wire estimates, because extraction now brings their wiring.
-Headroom and stability involve no drawn block, so one run gives both columns.
+The extracted figures come from `signoff run signoff/vfc.toml` in `make test` on 2026-12-23. The
+schematic figures come from `signoff sim signoff/vfc.toml function linearity ratiometric supply
+fullscale jitter startup headroom stability model --schematic --corner tt,slow,fast` on the same
+day. The schematics no longer carry wire estimates, since extraction brings the wiring, so that
+column is the converter without its wiring, apart from the 75 fF on RAMP.
 
 | Row | Limit | tt, schematic / extracted | slow, schematic / extracted | fast, schematic / extracted |
 |---|---|---|---|---|
-| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 118.2 / 117.6 kHz | | |
-| function, VIN/VDD = 1/6 | 75 to 175 kHz | 118.2 / 117.6 kHz | 160.0 / 159.1 kHz | 89.4 / 89.1 kHz |
-| nonlinearity, endpoint fit | at most 1% | 0.10 / 0.03% | 0.15 / 0.24% | 0.32 / 0.25% |
-| nonlinearity_stretch | at most 0.3% (stretch), extracted | 0.10 / 0.03% | 0.15 / 0.24% | 0.32 / 0.25% |
-| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.035 / 0.037% | 0.076 / 0.080% | 0.015 / 0.010% |
-| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz | 236.8 / 235.3 kHz | 319.1 / 316.6 kHz | 180.0 / 179.0 kHz |
-| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.74 / 0.81% | | |
-| period_jitter, estimated from .noise | at most 4 ns | 2.16 / 1.99 ns | | |
-| first_edge, worst of full scale and VDD/150 | at most 5 periods | 1.78 / 1.78 | 1.27 / 1.27 | 2.53 / 2.53 |
-| supply_current, full scale | at most 170 uA | 81.8 / 81.8 uA | | |
-| pass_saturation, VDS - VDSAT | at least 0 mV | 417 mV | 181 mV | 672 mV |
-| vi_loop_phase_margin | at least 45 deg | 71.1 deg | 66.5 deg | 74.7 deg |
-| model_agreement, model against transistors at full scale | at most 2% | 0.25% | 0.39% | 0.23% |
+| function_typical, VIN/VDD = 1/6 | 112.5 to 137.5 kHz | 120.4 / 117.5 kHz | | |
+| function, VIN/VDD = 1/6 | 75 to 175 kHz | 120.4 / 117.5 kHz | 163.0 / 158.6 kHz | 91.1 / 89.2 kHz |
+| nonlinearity, endpoint fit | at most 1% | 0.10 / 0.02% | 0.14 / 0.23% | 0.35 / 0.22% |
+| nonlinearity_stretch | at most 0.3% (stretch), extracted | 0.10 / 0.02% | 0.14 / 0.23% | 0.35 / 0.22% |
+| ratiometric_error, VIN/VDD = 1/4 | at most 1% | 0.038 / 0.028% | 0.072 / 0.066% | 0.020 / 0.016% |
+| fullscale_frequency, VIN/VDD = 1/3 | 175 to 325 kHz, extracted | 241.2 / 235.1 kHz | 325.1 / 315.8 kHz | 183.4 / 179.3 kHz |
+| fullscale_mismatch, 30 samples | sigma/mean at most 2% | 0.84 / 0.81% | | |
+| period_jitter, estimated from .noise | at most 4 ns | 2.22 / 2.02 ns | | |
+| first_edge, worst of full scale and VDD/150 | at most 5 periods | 1.84 / 2.10 | 1.28 / 1.51 | 2.62 / 3.01 |
+| supply_current, full scale | at most 170 uA | 91.5 / 91.5 uA | | |
+| pass_saturation, VDS - VDSAT | at least 0 mV | 418 / 417 mV | 182 / 180 mV | 671 / 671 mV |
+| vi_loop_phase_margin | at least 45 deg | 72.1 / 67.8 deg | 66.7 / 62.6 deg | 76.1 / 71.6 deg |
+| model_agreement, model against transistors at full scale | at most 2% | 0.25 / 0.26% | 0.39 / 0.41% | 0.22 / 0.25% |
 
-The delay compensation is sized on the extracted blocks, whose comparators are slower than
-their schematics, so on the schematic it over-corrects at fast (0.32%). The stretch row is judged
-extracted and is met at every corner. The attempt and its sizing are recorded under "Attempts
-at the stretch nonlinearity" in the design failures.
+Every row is met extracted at every corner, the stretch row too. R*C and the compensation
+resistor are sized on the extracted blocks, so the schematic, which lacks about 0.3 pF of
+wiring on RAMP and the comparators' extracted delay, runs 2.6% faster. Its slow full scale
+(325.1 kHz) lies just past the limit and its fast bow (0.35%) over the stretch row, which
+the specification judges on extracted transistors only. The supply current rose from 81.8 to
+91.5 uA when the bias lines were rebuilt from whole units (see "Bias copies in other model
+bins" in the design failures).
 
 The corners are those of the specification's sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 res and cap low) and fast (ff, 1.98 V, 70 C, res and cap high). Rows that the specification sets at
@@ -98,64 +102,117 @@ the typical corner alone were run there alone. The same run's startup bench read
 supply current with EN low at tt, 10.2 uA at slow and 11.8 uA at fast, where leakage adds to the
 IBIAS diode's 10 uA.
 
+Magic's extraction counts the metal 4 contact over each MIM top plate against the bottom plate,
+which the MIM layer shields in silicon. About 150 fF of the timing capacitor's 184 fF of wiring
+is that count, so the extracted figures above sit about 1.4% under what the layout would give.
+This stays listed in `signoff/pending` (mim-plate-extraction).
+
 ### Full-scale margins
 
-The delay compensation raises every full scale by about 2%, so full scale was re-centred with it
-in place by sizing the eight MIM units at 25.19 um (24.94 um without it). The slow and fast
-corners then sit the same number of mismatch sigmas inside the window. Extracted, the slow
-corner's 316.6 kHz is 2.58% under 325 kHz and the fast corner's 179.0 kHz is 2.30% over
-175 kHz. `make mismatch-corners` runs fullscale with 30 mismatch samples at the slow and fast
-corners (fixed seeds, drawn blocks extracted). The figures below come from the same bench and
-samples in `signoff sim signoff/vfc.toml linearity fullscale --corner tt,slow,fast -j 3` on
-2026-12-23:
+The eight MIM units are 24.97 um square and the compensation resistor is 2.22 kOhm (l=3.59 um),
+sized on the nine extracted blocks. The resistor balances the extracted bows at slow and fast
+(+0.23% and -0.22%), and the MIM units put the fast corner and the highest full scales the same
+number of mismatch sigmas inside the window. `make mismatch-corners` runs fullscale with 30
+fixed-seed mismatch samples at the slow and fast corners and at the highest crossing (ss,
+1.98 V, 0 C, passives low), all blocks extracted. Its run on 2026-12-23 gave:
 
 | Corner | Nominal | 30 samples | Sigma | Margin to the limit |
 |---|---|---|---|---|
-| slow | 316.6 kHz | 310.1 to 322.4 kHz | 2.79 kHz (0.88%) | 8.4 kHz under 325 kHz, 3.0 sigma |
-| fast | 179.0 kHz | 176.0 to 181.7 kHz | 1.33 kHz (0.74%) | 4.0 kHz over 175 kHz, 3.0 sigma |
+| slow | 315.8 kHz | 311.7 to 321.9 kHz | 2.59 kHz (0.82%) | 9.2 kHz under 325 kHz, 3.57 sigma |
+| ss, 1.98 V, 0 C, passives low | 316.4 kHz | 312.9 to 321.8 kHz | 2.26 kHz (0.72%) | 8.6 kHz under 325 kHz, 3.80 sigma |
+| fast | 179.3 kHz | 177.1 to 182.2 kHz | 1.21 kHz (0.68%) | 4.3 kHz over 175 kHz, 3.53 sigma |
 
-Every sample of both corners is inside the window. Centred in percent instead, the slow corner
-would keep fewer sigmas, because its spread is the wider.
+Every sample is inside the window. Measured from the samples' mean instead of the nominal run,
+the margins are 3.44, 3.64 and 3.66 sigma.
+
+Every margin is under 4 sigma. The largest contributor to the spread is the signal mirror. The
+current source's own bench with 30 samples at slow (`signoff sim signoff/current_source.toml
+current_source_block --corner slow --samples 30`) gives a sigma of 0.77% for the source
+against REFP and 1.13% for the sink, and of 0.82% for their mean, which is what full scale
+follows. The same kind of run gives 1.55 mV and 1.90 mV of offset sigma for comparator_hi and
+comparator_lo (0.29% and 0.35% of the 0.54 V window), 1.24 mV for the op-amp in its loop
+(0.23% of full-scale VIN) and 0.19% for the divider's window. These runs each draw their own
+samples, so they do not add exactly to the converter's 0.82%. Halving the mirror's share needs
+four times the gate area in each of the five matched units (from 200 to 800 um2 for the PMOS
+units and from 100 to 400 um2 for the NMOS units). That adds about 15,000 um2 to the current
+source, half the macro's 0.03 mm2 target, and four times the capacitance on REFP, which slows
+the reference at the minimum input's 60 nA and lengthens the first edge there.
 
 ### Drawn blocks
 
 Each drawn block has a configuration of its own, `signoff/NAME.toml`, with zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the block alone. The
-comparators' delay is timed from the threshold crossing to the output at the full-scale slope of
-0.3 mV/ns, with the divider's 40 kOhm on the threshold input and the latch's NOR input as the
-load. Its 30 ns limit is the loop's delay budget at the slow corner. The figures come from
-`signoff run signoff/NAME.toml` (extracted) and `signoff sim signoff/NAME.toml NAME --schematic`
-on 2026-12-23.
+kit's KLayout deck and in Magic's full rules, an LVS match, and one row on the block alone,
+simulated on the extracted netlist at every corner. The extracted figures, area and wiring come
+from `signoff run signoff/NAME.toml` in `make test` on 2026-12-23, and the schematic figures from
+`signoff sim signoff/NAME.toml BENCH --schematic` on the same day.
 
 | Block | Row | Limit | tt, schematic / extracted | slow | fast | Area | Wiring |
 |---|---|---|---|---|---|---|---|
-| comparator_hi | comparator_hi_delay | at most 30 ns | 14.7 / 20.0 ns | 16.9 / 22.2 ns | 9.4 / 14.3 ns | 714 um2 | 85 fF |
-| comparator_lo | comparator_lo_delay | at most 30 ns | 21.8 / 24.2 ns | 25.2 / 27.7 ns | 16.2 / 18.8 ns | 1202 um2 | 138 fF |
+| opamp | opamp_loop_offset | at most 0.2 mV | 0.033 / 0.027 mV | 0.042 / 0.030 mV | 0.050 / 0.058 mV | 8920 um2 | 767 fF |
+| bias | bias_line_error | at most 5% | 1.84 / 1.84% | 2.31 / 2.31% | 3.63 / 3.63% | 1067 um2 | 116 fF |
+| current_source | current_source_mismatch | at most 0.5% | 0.084 / 0.082% | 0.095 / 0.098% | 0.162 / 0.161% | 5612 um2 | 609 fF |
+| vi_converter | vi_converter_gain_error | at most 1% | 0.224 / 0.218% | 0.281 / 0.277% | 0.336 / 0.331% | 1013 um2 | 21 fF |
 | divider | divider_tap_error | at most 0.25% | 0.070 / 0.071% | 0.094 / 0.097% | 0.063 / 0.057% | 927 um2 | 18 fF |
+| comparator_hi | comparator_hi_delay | at most 30 ns | 14.7 / 19.9 ns | 16.9 / 22.2 ns | 9.4 / 14.3 ns | 714 um2 | 85 fF |
+| comparator_lo | comparator_lo_delay | at most 30 ns | 21.3 / 23.6 ns | 24.1 / 26.3 ns | 16.6 / 19.1 ns | 1202 um2 | 138 fF |
+| latch | latch_delay | at most 2 ns | 0.43 / 0.62 ns | 0.54 / 0.82 ns | 0.37 / 0.52 ns | 250 um2 | 47 fF |
+| timing_cap | timing_cap_capacitance | 8.73 to 11.81 pF | 10.10 / 10.28 pF | 8.92 / 9.10 pF | 11.34 / 11.53 pF | 7557 um2 | 182 fF |
 
-comparator_hi's NMOS pair is one row of eight 4 um fingers (INN, INP, INP, INN, INN, INP, INP, INN)
-with a dummy at each end, over an interdigitated LVT mirror load. comparator_lo's LVT PMOS pair sits
-in its own n-well on TAIL, as two cross-coupled rows of eight 7.5 um fingers with dummies. The
-divider's nine units stand in one row with a dummy at each end, placed so that each segment's
-centroid falls on the row's centre, with the enable switch beside it. The pictures are drawn by
-`make pictures` from the built GDS.
+The op-amp's block row is VIN - FB in the V-I loop at VDD/150 and VDD/3, and its limit is a tenth
+of the 2 mV random offset budget. The bias row compares each line's current (NB, PB, NCAS and
+PCAS, each read through a copy of the unit that hangs on it) with its design value, and the
+current source's row compares the source and sink with the REFP reference at 3 uA with the ramp at
+VDD/3, VDD/2 and 2*VDD/3. The V-I converter's row is the change of I/VIN between VDD/150 and
+VDD/3, the op-amp's offset included. The latch's row is the delay from SET or RESET to DN with
+the switches' gates as its load, against the latch's 2 ns share of the loop's delay budget, and
+the timing capacitor's row is its capacitance through the compensation resistor, within 15% of
+10.27 pF. The comparators' delay is timed from the threshold crossing to the output at the
+full-scale slope of 0.3 mV/ns, with the divider's 40 kOhm on the threshold input and the latch's
+NOR input as the load, against the loop's 30 ns delay budget at the slow corner.
 
-| comparator_hi | comparator_lo | divider |
+The matched devices stand in common-centroid or interdigitated rows with dummies at the ends
+and guard rings:
+
+| Block | Arrangement |
+|---|---|
+| opamp | input pair as eight 8 um fingers in ABBA ABBA between dummies; folded sinks and mirror load in ABBA between dummies; Miller capacitor as four 20 um MIM units and its resistor as four res_high_po segments in their own ring |
+| bias | IBIAS diode and its PB copy in one NMOS row of w=4 l=2 units with a dummy at each end; the two NCAS diode units with the PCAS copy between them; the two PB diode units with the NCAS copy between them in their own n-well, with dummies |
+| current_source | REFP reference, source unit and copy as two 10 um fingers each in one A B C C B A row under their cascodes, dummies at both ends, in one n-well; NMOS reference and sink in an A B B A row with dummies |
+| vi_converter | the 200 kOhm resistor as ten 20 kOhm res_high_po units in one row with a dummy strip at each end; the pass device as four fingers beside its FB end |
+| divider | nine units in one row with a dummy at each end, placed so that each segment's centroid falls on the row's centre |
+| comparator_hi | NMOS pair as one row of eight 4 um fingers (INN, INP, INP, INN, INN, INP, INP, INN) with a dummy at each end, over an interdigitated LVT mirror load |
+| comparator_lo | LVT PMOS pair in its own n-well on TAIL, as two cross-coupled rows of eight 7.5 um fingers with dummies |
+| latch | one PMOS row over one NMOS row in its own p-tap ring, routed in a four-track channel |
+| timing_cap | eight MIM units in a 2 x 4 array, facing pairs bridged on metal 4 and joined by a metal 5 H-tree rooted at the array's centre, so every unit sees the same wiring; the compensation resistor below it between two dummy strips |
+
+The nine blocks add up to 27,262 um2. The pictures are drawn by `make pictures` from the built GDS.
+
+| opamp | bias | current_source |
 |---|---|---|
-| ![comparator_hi](doc/layout_comparator_hi.png) | ![comparator_lo](doc/layout_comparator_lo.png) | ![divider](doc/layout_divider.png) |
+| ![opamp](doc/layout_opamp.png) | ![bias](doc/layout_bias.png) | ![current_source](doc/layout_current_source.png) |
+
+| vi_converter | divider | comparator_hi |
+|---|---|---|
+| ![vi_converter](doc/layout_vi_converter.png) | ![divider](doc/layout_divider.png) | ![comparator_hi](doc/layout_comparator_hi.png) |
+
+| comparator_lo | latch | timing_cap |
+|---|---|---|
+| ![comparator_lo](doc/layout_comparator_lo.png) | ![latch](doc/layout_latch.png) | ![timing_cap](doc/layout_timing_cap.png) |
 
 ### Crossings
 
-`make crossings` runs the headroom, stability, comparator, current-source, fullscale and startup
-benches at the locked corners and at the crossings that the specification's ranges allow (ss and
-ff at each supply and temperature extreme against the passives, sf and fs at 1.62 V, and tt with
-each passive extreme), and writes the generated table doc/crossings.rst. Every row that those
-benches carry is met at every crossing. The highest full scale is 317.5 kHz at ss, 1.98 V, 0 C,
-passives low, and the lowest phase margin is 58.4 degrees at fs, 1.62 V, 70 C. Every pair, tail,
-cascode and the pass device keeps at least 50 mV over VDSAT except one, which stays in
-`signoff/pending`: the current source's PMOS unit keeps 32 mV at the ramp's top at ss, 1.98 V,
-0 C, passives low. The comparators' margins there are read from the schematic, because extracted
-devices lose their names.
+`make crossings` runs the headroom, comparator headroom, stability, comparator, current-source,
+fullscale and startup benches at the locked corners and at the crossings that the
+specification's ranges allow (ss and ff at each supply and temperature extreme against the
+passives, sf and fs at 1.62 V, and tt with each passive extreme), all blocks extracted, and
+writes the generated table doc/crossings.rst. The margins come from net voltages and measuring
+replicas in the benches, since extraction renames the devices. Its run on 2026-12-23 met every
+row that those benches carry at every crossing, and every pair, tail, cascode and the pass
+device kept at least 50 mV over VDSAT. The thinnest are the source cascode (58.5 mV at fs,
+1.62 V, 70 C, passives low) and the source unit (65.6 mV at ss, 1.98 V, 0 C, passives low),
+whose split is set by the PCAS diode's width. The highest full scale is 316.4 kHz at ss, 1.98 V,
+0 C, passives low, and the lowest phase margin is 52.5 degrees at fs, 1.62 V, 70 C, passives
+low, with the op-amp extracted.
 
 ### Period jitter
 
@@ -207,24 +264,25 @@ types in no parameter:
 
 The model then predicts 101 inputs from VDD/150 to VDD/3 and writes them to `model_curve.csv`
 in its run folder. The figures below are model figures from the model bench in the same
-`signoff run` as the results table (2026-12-23), except the transistors' full scale:
+`signoff run` as the results table's extracted column (2026-12-23), except the transistors'
+full scale:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Full scale, model | 235.87 kHz | 317.88 kHz | 179.45 kHz |
-| Full scale, transistors | 235.28 kHz | 316.63 kHz | 179.04 kHz |
-| Agreement, model_agreement | 0.25% | 0.39% | 0.23% |
-| Nonlinearity, 101 inputs / the specification's 5 | 0.065 / 0.061% | 0.210 / 0.209% | 0.287 / 0.284% |
-| Ratiometric error, VIN/VDD = 1/4 | 0.028% | 0.022% | 0.024% |
-| Period jitter, estimated from .noise | 1.99 ns | 1.40 ns | 3.12 ns |
-| Ramp capacitance | 10.61 pF | 9.40 pF | 11.88 pF |
-| Comparator delay at full-scale slope, high / low | 21.6 / 25.3 ns | 21.5 / 26.9 ns | 18.3 / 21.3 ns |
-| Latch and switch reversal, top / bottom | 1.9 / -0.8 ns | 1.8 / -0.5 ns | 2.2 / -0.2 ns |
-| Compensation r*C | 23.2 ns | 17.1 ns | 30.7 ns |
-| FB step at each reversal | 5.6 mV | 7.6 mV | 4.1 mV |
+| Full scale, model | 235.74 kHz | 317.08 kHz | 179.72 kHz |
+| Full scale, transistors | 235.12 kHz | 315.78 kHz | 179.28 kHz |
+| Agreement, model_agreement | 0.26% | 0.41% | 0.25% |
+| Nonlinearity, 101 inputs / the specification's 5 | 0.052 / 0.048% | 0.208 / 0.208% | 0.260 / 0.258% |
+| Ratiometric error, VIN/VDD = 1/4 | 0.024% | 0.016% | 0.020% |
+| Period jitter, estimated from .noise | 2.01 ns | 1.41 ns | 3.09 ns |
+| Ramp capacitance | 10.61 pF | 9.42 pF | 11.86 pF |
+| Comparator delay at full-scale slope, high / low | 21.7 / 24.6 ns | 21.7 / 25.2 ns | 17.8 / 22.2 ns |
+| Latch and switch reversal, top / bottom | 2.2 / -1.0 ns | 2.0 / -0.5 ns | 2.3 / -0.3 ns |
+| Compensation r*C | 22.8 ns | 16.8 ns | 30.0 ns |
+| FB step at each reversal | 4.6 mV | 6.2 mV | 3.3 mV |
 
-The model reads the compensated bow within 0.04% of the transistors at each corner (0.03%,
-0.24% and 0.25% on the linearity bench). Its ratiometric error holds the delays and offsets in
+The model reads the compensated bow within 0.04% of the transistors at each corner (0.02%,
+0.23% and 0.22% on the linearity bench). Its ratiometric error holds the delays and offsets in
 seconds and volts while VDD moves, so it is an estimate of that row, not a simulation of it.
 `make model-sweep` runs the same bench at the crossings
 as well and writes `doc/model_sweep.rst`, misses included. Its run of 2026-12-23 over all 14
@@ -239,7 +297,7 @@ You need these on the machine:
 |---|---|
 | ngspice 45 | every bench |
 | SKY130 kit (sky130A under `$PDK_ROOT`) | device models, Magic's device generators and the standard cells the benches load |
-| Magic 8.3 | draws the comparators and the divider from `layout/` in batch, and extracts them |
+| Magic 8.3 | draws the nine blocks from `layout/` in batch, and extracts them |
 | Netgen and KLayout | LVS and DRC inside the sign-off |
 | `signoff` | the project's sign-off command, which draws nothing itself: it checks the layouts, runs the benches at each corner and judges every row |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and their tests (`requirements.txt`) |
@@ -250,8 +308,8 @@ Two commands do the work:
     make test    # the layouts, the measurement tests, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
-environment in `build/venv` and prints `signoff/pending`. A whole run takes about 4 minutes on
-8 cores.
+environment in `build/venv` and prints `signoff/pending`. `make test` took 11 minutes on 8 cores
+on 2026-12-23.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, and `make test` passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
@@ -264,7 +322,7 @@ These make targets run outside CI and record their results:
 | `make layout` | each `layout/NAME.tcl` in batch Magic | `build/gds/NAME.gds` |
 | `make pictures` | KLayout on the built GDS | `doc/layout_NAME.png` |
 | `make crossings` | the block benches at the locked corners and the crossings | `doc/crossings.rst` |
-| `make mismatch-corners` | fullscale with 30 mismatch samples at slow and fast | `build/mismatch-corners.log`, quoted above |
+| `make mismatch-corners` | fullscale with 30 mismatch samples at slow, fast and ss, 1.98 V, 0 C, passives low | `build/mismatch-corners.log`, quoted above |
 | `make jitter-check` | the converter with seeded threshold noise | `build/jitter-check.log`, quoted above |
 | `make model-sweep` | the model bench at the locked corners and the crossings | `doc/model_sweep.rst` |
 | `make datasheet` | the datasheet's runs, then its plots and characteristics table (needs a `make test` first) | `doc/datasheet_*.png`, `doc/characteristics.rst` |
@@ -288,11 +346,15 @@ While you work on one bench, run it alone at one corner:
 | `sweeps/` | configurations that only make targets run (crossings, jitter check) |
 | `doc/` | the datasheet (`datasheet.rst`), the design review table, the design failures, the generated crossings, model sweep and characteristics tables, the plots and the layout pictures |
 
-Three faults are planted. `tests/faults/source_unit_narrow.patch` leaves the current source's PMOS
-unit at half the width of the other REFP mirror units, and the converter's sign-off checks that
-function_typical fails. `tests/faults/timing_cap_unit_typo.patch` types one MIM unit 15.19 um
-square in place of 25.19 um. It moves the model's ramp capacitance from 10.61 to 9.79 pF at tt
-(9.40 to 8.68 pF at slow) and the slow corner's full scale on transistors from 316.6 to
-342.0 kHz, and the converter's sign-off checks that fullscale_frequency fails. `tests/faults/divider_short_unit.patch` draws one unit of the divider's
+Three faults are planted. `tests/faults/source_unit_narrow.patch` draws and lists the current
+source's PMOS unit at half the width of the other REFP mirror units, in the schematic and the
+layout script alike, so LVS still matches. The converter's sign-off checks that function_typical
+fails, and the current source's own sign-off that current_source_mismatch fails (about 48% at
+every corner). `tests/faults/timing_cap_unit_typo.patch` types one MIM unit 14.97 um square in
+place of 24.97 um, again in both files. In `signoff sim signoff/vfc.toml model --corner tt,slow`
+on a patched copy (2026-12-23) it moved the model's ramp capacitance from 10.61 to 9.80 pF at tt
+and from 9.42 to 8.70 pF at slow, and the slow corner's full scale from 317.1 to 342.6 kHz in the
+model and from 315.8 to 341.1 kHz on transistors. The converter's sign-off checks that
+fullscale_frequency fails. `tests/faults/divider_short_unit.patch` draws one unit of the divider's
 upper segment 30 um long in place of 41.35 um, and the divider's sign-off checks that both LVS and
-divider_tap_error fail. This IP has no synthesised logic, so no logic fault applies.
+divider_tap_error fail. The gated counter is not built yet, so no logic fault is planted.
