@@ -23,6 +23,9 @@ test: layout pytest signoff
 # draw each block in batch Magic, one folder a block for its saved cells
 layout: $(LAYOUTS)
 
+# the row-built blocks share their helpers
+build/gds/bias.gds build/gds/opamp.gds: layout/common/rows.tcl
+
 build/gds/%.gds: layout/%.tcl
 	@echo "== magic layout/$*.tcl"
 	@mkdir -p build/gds build/layout/$*
