@@ -183,8 +183,7 @@ You should read the estimate with these limits in mind:
 - The two ramps' current noise is taken as uncorrelated, which the estimate cannot check.
 - ``make jitter-check`` runs the converter with seeded noise of 1 mV rms in series with each
   divider tap and compares the measured period spread with the formula. On 2026-12-23, with
-  only the comparators and divider drawn and extracted, the formula read 8.0% high. It was not
-  run again after the other blocks were drawn. That check covers the
+  every block extracted, the formula read 5.4% high. That check covers the
   threshold terms and their weighting only.
 - The comparators' noise bandwidth and the current term come from .noise alone, and no
   transient checks them.

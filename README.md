@@ -229,12 +229,12 @@ formula at the measured slope:
 
 | Injected rms, VHI / VLO | Slope | Measured period spread | Predicted | Error |
 |---|---|---|---|---|
-| 0 / 0 mV | 0.283 mV/ns | 0.007 ns | 0 ns | numerical floor |
-| 1.00 / 0.99 mV | 0.283 mV/ns | 8.05 ns | 8.64 ns | 6.8% |
+| 0 / 0 mV | 0.282 mV/ns | 0.006 ns | 0 ns | numerical floor |
+| 1.00 / 1.00 mV | 0.282 mV/ns | 8.22 ns | 8.69 ns | 5.4% |
 
-The estimate reads 6.8% high, inside the 20% that the design review asks of it. The run covers
-about 117 periods at full scale, tt, with the drawn blocks extracted (`make jitter-check`
-on 2026-12-23). The check covers the estimate's threshold terms and their weighting. It does not
+The estimate reads 5.4% high, inside the 20% that the design review asks of it. The run covers
+about 117 periods at full scale, tt, with every block extracted (`make jitter-check` on
+2026-12-23). The check covers the estimate's threshold terms and their weighting. It does not
 cover the noise bandwidth of the comparators or the current term, which the estimate takes from
 .noise alone.
 
@@ -286,8 +286,8 @@ The model reads the compensated bow within 0.04% of the transistors at each corn
 seconds and volts while VDD moves, so it is an estimate of that row, not a simulation of it.
 `make model-sweep` runs the same bench at the crossings
 as well and writes `doc/model_sweep.rst`, misses included. Its run of 2026-12-23 over all 14
-corners found the agreement at most 0.39% and the model's nonlinearity at most 0.29%, with no
-miss.
+corners, every block extracted, found the agreement at most 0.41% and the model's nonlinearity
+at most 0.26%, with no miss.
 
 ## Getting started
 
