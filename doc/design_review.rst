@@ -92,8 +92,8 @@ with the fixes that are now in the circuit and benches.
      - The ramp current's noise is taken in both DN states, from 10 Hz, and each ramp sums its
        own state's noise over half a period. Each comparator's input-referred noise is weighted
        by a window of its measured delay at full-scale slope, a noise bandwidth of 1/(2*td).
-       The estimate is now 1.99 ns at tt with the drawn blocks extracted, and a transient with
-       1 mV of seeded noise on each threshold measured 8.05 ns against 8.64 ns predicted.
+       The estimate is now 2.02 ns at tt with every block extracted, and a transient with
+       1 mV of seeded noise on each threshold measured 8.22 ns against 8.69 ns predicted.
      - unit tests of the weighting (a dropped ramp, a factor of 2 in the window), jitter bench,
        `make jitter-check`
    * - DR-10
