@@ -55,8 +55,8 @@ the same margin, in mismatch sigmas, inside 250 kHz +-30%.
 
 While EN is low the ramp is clamped to VSS, the latch is held in its charge state, OUT is low and
 only the IBIAS diode and a quarter-microamp hold bias in the opamp draw current. The first rising
-edge of OUT comes within three nominal periods of EN rising, because the V-I loop settles before
-the ramp reaches 2*VDD/3.
+edge of OUT comes about three nominal periods after EN rises (3.0 at the fast corner), because
+the V-I loop settles before the ramp reaches 2*VDD/3.
 
 ## Results
 
@@ -134,8 +134,9 @@ comparator_lo (0.29% and 0.35% of the 0.54 V window), 1.24 mV for the op-amp in 
 (0.23% of full-scale VIN) and 0.19% for the divider's window. These runs each draw their own
 samples, so they do not add exactly to the converter's 0.82%. Halving the mirror's share needs
 four times the gate area in each of the five matched units (from 200 to 800 um2 for the PMOS
-units and from 100 to 400 um2 for the NMOS units). That adds about 15,000 um2 to the current
-source, half the macro's 0.03 mm2 target, and four times the capacitance on REFP, which slows
+units and from 100 to 400 um2 for the NMOS units). That roughly triples the current source's
+5,600 um2, taking about a third of the macro's 0.03 mm2 target, and puts four times the
+capacitance on REFP, which slows
 the reference at the minimum input's 60 nA and lengthens the first edge there.
 
 ### Drawn blocks
