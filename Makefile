@@ -23,8 +23,8 @@ test: layout pytest signoff
 # draw each block in batch Magic, one folder a block for its saved cells
 layout: $(LAYOUTS)
 
-# the row-built blocks share their helpers
-build/gds/bias.gds build/gds/opamp.gds: layout/common/rows.tcl
+# the block scripts share their drawing helpers
+$(LAYOUTS): $(wildcard layout/common/*.tcl)
 
 build/gds/%.gds: layout/%.tcl
 	@echo "== magic layout/$*.tcl"

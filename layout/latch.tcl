@@ -9,66 +9,13 @@ file delete -force $top.mag
 load $top
 puts "latch: drawing"
 
-# geometry helpers
-proc um {value} { return [format %.3fum $value] }
+# shared drawing helpers and device placement
+source [file join [file dirname [info script]] common draw.tcl]
+source [file join [file dirname [info script]] common place.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
+# metal 3 risers
 proc riser {x y1 y2} {
     rect m3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
-}
-
-# place a generated device by the centre of its diffusion
-# A device drawn without its top or bottom gate contacts is centred on its bounding box,
-# so its diffusion sits off the cell origin by half the missing contact's reach.
-set generated {}
-proc device {name type x y params} {
-    global generated cache
-    set params [dict merge {guard 0 topc 1 botc 1} $params]
-    set reach [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
-    if {![dict get $params topc]} { set y [expr {$y - $reach}] }
-    if {![dict get $params botc]} { set y [expr {$y + $reach}] }
-    set key "$type $params"
-    if {![info exists cache($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type $name {*}$params
-        set cache($key) [instance list celldef $name]
-        select cell $name
-        delete
-        lappend generated $cache($key)
-    }
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cache($key) child 0 0
-    identify $name
-}
-
-# draw a tap ring on the given centre lines, with contacts and first metal all round
-proc ring {x1 y1 x2 y2 tap contact well} {
-    set params [dict merge $sky130::ruleset [dict create plus_diff_type $tap \
-        plus_contact_type $contact sub_type $well full_metal 1 \
-        viagt 100 viagb 100 viagl 90 viagr 90]]
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
 
 set nfet sky130_fd_pr__nfet_01v8

@@ -7,62 +7,9 @@ file delete -force $top.mag
 load $top
 puts "vi_converter: drawing"
 
-# geometry helpers
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# source and drain strips, and fingers, of a device centred on x
-proc strip {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
-proc finger {x nf l j} { expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)} }
-
-# place a generated device with its diffusion centred on x, y
-set generated {}
-proc device {name type x y params} {
-    global generated
-    set params [dict merge {guard 0 topc 1 botc 1} $params]
-    set reach [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
-    if {![dict get $params topc]} { set y [expr {$y - $reach}] }
-    if {![dict get $params botc]} { set y [expr {$y + $reach}] }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$type $name {*}$params
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    lappend generated $cell
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-    identify $name
-}
-
-# draw a tap ring on the given centre lines, with contacts and first metal all round
-proc ring {x1 y1 x2 y2 tap contact well} {
-    set params [dict merge $sky130::ruleset [dict create plus_diff_type $tap \
-        plus_contact_type $contact sub_type $well full_metal 1 \
-        viagt 100 viagb 100 viagl 90 viagr 90]]
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    box [um $cx] [um $cy] [um $cx] [um $cy]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-}
+# shared drawing helpers and device placement
+source [file join [file dirname [info script]] common draw.tcl]
+source [file join [file dirname [info script]] common place.tcl]
 
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt

@@ -1,0 +1,35 @@
+# Drawing helpers
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# draw a tap ring on the given centre lines, with contacts and first metal all round
+proc ring {x1 y1 x2 y2 tap contact well} {
+    set params [dict merge $sky130::ruleset [dict create plus_diff_type $tap \
+        plus_contact_type $contact sub_type $well full_metal 1 \
+        viagt 100 viagb 100 viagl 90 viagr 90]]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+}
