@@ -163,24 +163,5 @@ foreach {name layer y} [list VDD metal1 $ring_pmos_top VSS locali $ring_nmos_bot
     port make
 }
 
-# save the cells and check the full rule deck
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-puts "bias: bounding box [box values]"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "bias: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "bias: drc $why" }
-
-# write the GDS for sign-off
-gds write ../../gds/bias.gds
-puts "bias: wrote ../../gds/bias.gds"
-quit -noprompt
+# save, write and check the cell
+finish $top

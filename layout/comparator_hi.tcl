@@ -244,24 +244,5 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make
 }
 
-# save the cells and check the full rule deck
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-puts "comparator_hi: bounding box [box values]"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "comparator_hi: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "comparator_hi: drc $why" }
-
-# write the GDS for sign-off
-gds write ../../gds/comparator_hi.gds
-puts "comparator_hi: wrote ../../gds/comparator_hi.gds"
-quit -noprompt
+# save, write and check the cell
+finish $top

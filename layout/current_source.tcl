@@ -388,25 +388,5 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make
 }
 
-# save the cells and check the full rule deck
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-puts "current_source: bounding box [box values]"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "current_source: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "current_source: drc $why" }
-
-# write the GDS for sign-off
-file mkdir ../../gds
-gds write ../../gds/current_source.gds
-puts "current_source: wrote ../../gds/current_source.gds"
-quit -noprompt
+# save, write and check the cell
+finish $top

@@ -180,26 +180,5 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make
 }
 
-# save the cells and check the full rule deck
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-set bounds [box values]
-puts "latch: [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] x [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "latch: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "latch: drc $why" }
-
-# write the GDS for sign-off
-file mkdir ../../gds
-gds write ../../gds/latch.gds
-puts "latch: wrote ../../gds/latch.gds"
-quit -noprompt
+# save, write and check the cell
+finish $top

@@ -287,26 +287,5 @@ foreach {name layer y} [list VDD metal1 $ring_pmos_top VSS locali $ring_nmos_bot
     port make
 }
 
-# save the cells and write the GDS for sign-off
-# The GDS is written before the full-rules check, which leaves the resistors without
-# their RPM implant in a later write.
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-gds write ../../gds/opamp.gds
-puts "opamp: wrote ../../gds/opamp.gds"
-
-# check the full rule deck
-puts "opamp: bounding box [box values]"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "opamp: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "opamp: drc $why" }
-quit -noprompt
+# save, write and check the cell
+finish $top

@@ -44,20 +44,13 @@ set ring_x [expr {$res_pitch + 0.345 + 0.565}]
 set ring_y [expr {$res_length / 2.0 - 0.08 + 2.16 + 0.565}]
 set stack_y -29.0
 
-# geometry helpers
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+# shared drawing helpers, and the ones this block alone needs
+source [file join [file dirname [info script]] common draw.tcl]
 
 proc square {x y half} {
     box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
 }
 
-proc via1 {x y} { square $x $y 0.13; sky130::via1_draw }
-proc via2 {x y} { square $x $y 0.14; sky130::via2_draw }
 proc via3 {x y} { square $x $y 0.16; sky130::via3_draw }
 
 proc via4 {x y} {
@@ -202,28 +195,5 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make
 }
 
-# save the cells
-select top cell
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-set bounds [box values]
-puts "timing_cap: [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] x [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
-
-# write the GDS before the full-rules check, which would leave the resistors without their RPM implant
-file mkdir ../../gds
-gds write ../../gds/timing_cap.gds
-puts "timing_cap: wrote ../../gds/timing_cap.gds"
-
-# check the full rule deck
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "timing_cap: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "timing_cap: drc $why" }
-quit -noprompt
+# save, write and check the cell
+finish $top

@@ -163,25 +163,5 @@ foreach {name layer x1 y1 x2 y2} [list \
     port make
 }
 
-# write the GDS before the full-rules check, which leaves the resistors without their RPM implant
-select top cell
-file mkdir ../../gds
-gds write ../../gds/vi_converter.gds
-puts "vi_converter: wrote ../../gds/vi_converter.gds"
-
-# save the cells and check the full rule deck
-save $top
-foreach cell $generated {
-    load $cell
-    save $cell
-}
-load $top
-select top cell
-puts "vi_converter: bounding box [box values]"
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "vi_converter: magic drc [drc list count total]"
-foreach why [lrange [drc listall why] 0 39] { puts "vi_converter: drc $why" }
-quit -noprompt
+# save, write and check the cell
+finish $top

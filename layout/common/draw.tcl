@@ -33,3 +33,29 @@ proc ring {x1 y1 x2 y2 tap contact well} {
     box [um $cx] [um $cy] [um $cx] [um $cy]
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
+
+# save the cells, write the GDS for sign-off, check the full rule deck and quit
+# The GDS is written before the full-rules check, which leaves resistors without their RPM
+# implant in a later write.
+proc finish {top} {
+    global generated
+    select top cell
+    save $top
+    foreach cell $generated {
+        load $cell
+        save $cell
+    }
+    load $top
+    select top cell
+    file mkdir ../../gds
+    gds write ../../gds/$top.gds
+    puts "$top: wrote ../../gds/$top.gds"
+    puts "$top: bounding box [box values]"
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "$top: magic drc [drc list count total]"
+    foreach why [lrange [drc listall why] 0 39] { puts "$top: drc $why" }
+    quit -noprompt
+}
