@@ -64,20 +64,10 @@ proc mcon {x y} {
 }
 
 # place a generated device with its cell origin at x, y, one generated cell for each size
-set generated {}
 proc device {name type x y params} {
-    global generated cache
-    set key "$type $params"
-    if {![info exists cache($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type $name {*}$params
-        set cache($key) [instance list celldef $name]
-        select cell $name
-        delete
-        lappend generated $cache($key)
-    }
+    set cell [generate $name $type $params]
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cache($key) child 0 0
+    getcell $cell child 0 0
     identify $name
 }
 
@@ -93,22 +83,14 @@ puts "timing_cap: placing [expr {[llength $units] / 4}] MIM units"
 # silicon, so a full-width contact adds 0.49 pF of wiring capacitance that is not there.
 foreach {name column row side} $units {
     set params [list w $side l $side ccov +30]
-    set key "sky130_fd_pr__cap_mim_m3_1 $params"
-    if {![info exists cache($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
-        set cache($key) [instance list celldef $name]
-        select cell $name
-        delete
-        lappend generated $cache($key)
-    }
+    set cell [generate $name sky130_fd_pr__cap_mim_m3_1 $params]
     set x [centre_x $column]
     if {[mirrored $column]} {
         box [um [expr {$x - $mim_offset}]] [um [centre_y $row]] [um [expr {$x - $mim_offset}]] [um [centre_y $row]]
-        getcell $cache($key) h child 0 0
+        getcell $cell h child 0 0
     } else {
         box [um [expr {$x + $mim_offset}]] [um [centre_y $row]] [um [expr {$x + $mim_offset}]] [um [centre_y $row]]
-        getcell $cache($key) child 0 0
+        getcell $cell child 0 0
     }
     identify $name
     set size($column,$row) $side

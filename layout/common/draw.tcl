@@ -34,6 +34,23 @@ proc ring {x1 y1 x2 y2 tap contact well} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
 
+# generate a kit device once for each type and size, and return its cell
+# The generated cell is kept in the list that finish saves.
+set generated {}
+proc generate {name type params} {
+    global generated cells
+    set key "$type $params"
+    if {![info exists cells($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::$type $name {*}$params
+        set cells($key) [instance list celldef $name]
+        select cell $name
+        delete
+        lappend generated $cells($key)
+    }
+    return $cells($key)
+}
+
 # save the cells, write the GDS for sign-off, check the full rule deck and quit
 # The GDS is written before the full-rules check, which leaves resistors without their RPM
 # implant in a later write.

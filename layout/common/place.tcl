@@ -4,24 +4,14 @@
 # A device drawn without its top or bottom gate contacts is centred on its bounding box, so
 # its diffusion sits off the cell origin by half the missing contact's reach. Devices of the
 # same type and size share one generated cell.
-set generated {}
 proc device {name type x y params} {
-    global generated cache
     set params [dict merge {guard 0 topc 1 botc 1} $params]
     set reach [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
     if {![dict get $params topc]} { set y [expr {$y - $reach}] }
     if {![dict get $params botc]} { set y [expr {$y + $reach}] }
-    set key "$type $params"
-    if {![info exists cache($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type $name {*}$params
-        set cache($key) [instance list celldef $name]
-        select cell $name
-        delete
-        lappend generated $cache($key)
-    }
+    set cell [generate $name $type $params]
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cache($key) child 0 0
+    getcell $cell child 0 0
     identify $name
 }
 

@@ -13,9 +13,8 @@ proc track_y {net} {
 # place a generated device by the edge of its diffusion that faces the channel
 # The device is drawn without the gate contacts on its far side, which moves its
 # diffusion off the cell origin by half the missing contact's reach.
-set generated {}
 proc device {name type row x w l nf} {
-    global generated cache ynmos ypmos device_info
+    global ynmos ypmos device_info
     if {$row eq "n"} {
         set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
         set y [expr {$ynmos - $w / 2.0 + 0.155}]
@@ -23,17 +22,9 @@ proc device {name type row x w l nf} {
         set params [list w $w l $l nf $nf guard 0 topc 0 botc 1]
         set y [expr {$ypmos + $w / 2.0 - 0.18}]
     }
-    set key "$type $params"
-    if {![info exists cache($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type $name {*}$params
-        set cache($key) [instance list celldef $name]
-        select cell $name
-        delete
-        lappend generated $cache($key)
-    }
+    set cell [generate $name $type $params]
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cache($key) child 0 0
+    getcell $cell child 0 0
     identify $name
     set device_info($name) [list $row $x $w $l $nf]
 }
