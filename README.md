@@ -337,7 +337,7 @@ While you work on one bench, run it alone at one corner:
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top level `vfc.spice` that connects them and carries the ramp's wire estimate |
-| `layout/` | one Magic Tcl script a drawn block |
+| `layout/` | one Magic Tcl script a drawn block, and in `layout/common/` the drawing helpers that they share |
 | `benches/` | ngspice decks, one a row family, plus the block benches |
 | `benches/model/` | the block decks that the model bench runs at each corner |
 | `benches/fixture.spice` | the converter with its bench drive: VIN through 1 kOhm, EN from a kit inverter, IBIAS from 10 uA at VDD, OUT clocking a toggle flip-flop and 20 fF |
