@@ -309,7 +309,7 @@ Two commands do the work:
     make test    # the layouts, the measurement tests, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
-environment in `build/venv` and prints `signoff/pending`. On 2026-12-23 `.ci/run` took 7.5 minutes
+environment in `build/venv` and prints `signoff/pending`. On 2026-12-23 `.ci/run` took 7.5 to 9.5 minutes
 on 8 cores in a fresh clone with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
