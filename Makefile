@@ -100,7 +100,7 @@ datasheet:
 	  echo "== $$command"; echo "command: $$command" > build/datasheet-$$name.log; \
 	  $$command 2>&1 | tee -a build/datasheet-$$name.log; \
 	}; \
-	run corners linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3; \
+	run corners linearity model startup fullscale supply --corner tt,slow,fast --samples 0 -j 3; \
 	run jitter jitter --corner tt --samples 0; \
 	run temperature fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3; \
 	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3

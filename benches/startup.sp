@@ -28,9 +28,6 @@ foreach index 1 2
   wrdata startup_$tags[$index] v(xfix.EN) v(OUT)
   if $index = 1
     meas tran ibias_off_v find v(xfix.IBIAS) at=4u
-    meas tran idd_off avg i(vdd) from=3u to=4.5u
-    let idd_off_ua = -idd_off*1e6
-    print idd_off_ua
   end
   destroy all
 end

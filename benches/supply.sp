@@ -7,7 +7,8 @@ Converter supply current at full scale
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
 vvin VINSRC 0 {ratio*vdd}
-venb ENBSRC 0 pulse({vdd} 0 0.5u 2n 2n 1 2)
+* enabled from 0.5 us, then powered down again from 36 us for the current that stays on
+venb ENBSRC 0 pulse({vdd} 0 0.5u 2n 2n 35.5u 1)
 xfix VDD 0 VBENCH VINSRC ENBSRC OUT Q vfc_fixture
 
 .save v(OUT) v(VDD) i(vdd)
@@ -21,5 +22,10 @@ meas tran t2 when v(OUT)=$&half rise=6
 meas tran idd avg i(vdd) from=t1 to=t2
 let idd_ua = -idd*1e6
 print idd_ua
+
+* the IBIAS diode stays connected with EN low
+meas tran idd_off avg i(vdd) from=40u to=44u
+let idd_off_ua = -idd_off*1e6
+print idd_off_ua
 .endc
 .end

@@ -11,7 +11,7 @@ import pytest
 from vfc import crossings, datasheet, measure, model, model_bench
 
 CASES = Path(__file__).parent / "cases"
-BENCHES = {"linearity", "model", "startup", "fullscale", "jitter"}
+BENCHES = {"linearity", "model", "startup", "fullscale", "supply", "jitter"}
 
 
 def text_chunks(path):
@@ -270,9 +270,9 @@ def runs(tmp_path):
     """Run folders shaped as signoff sim leaves them, from the ideal model with a 20 ns delay."""
     corners = tmp_path / "datasheet-corners"
     lines = []
-    cases = [f"{bench}/{corner}" for bench in ("linearity", "model", "startup", "fullscale")
+    cases = [f"{bench}/{corner}" for bench in ("linearity", "model", "startup", "fullscale", "supply")
              for corner in datasheet.CORNERS]
-    make_run(corners, "signoff sim signoff/vfc.toml linearity model startup fullscale", cases, [])
+    make_run(corners, "signoff sim signoff/vfc.toml linearity model startup fullscale supply", cases, [])
     for index, corner in enumerate(datasheet.CORNERS):
         parameters = with_delay(model.ideal(200e3 * (1 + 0.1 * index), 10e-12), 20e-9)
         folder = corners / "spec" / "model" / corner
@@ -298,8 +298,8 @@ def runs(tmp_path):
         lines.append(line_of("linearity", corner, points))
 
         periods = startup_wave(corners / "spec" / "startup" / corner / "startup_fs", 12e-6 + 1e-6 * index)
-        lines.append(line_of("startup", corner, {"idd_off_ua": 10.3, "first_edge_fs_periods": periods,
-                                                 "first_edge_min_periods": 1.1}))
+        lines.append(line_of("startup", corner, {"first_edge_fs_periods": periods, "first_edge_min_periods": 1.1}))
+        lines.append(line_of("supply", corner, {"idd_ua": 91.5, "idd_off_ua": 10.3}))
         lines.append(line_of("fullscale", corner, {"freq_khz": full * 1.003 / 1e3}))
     corners.with_name(corners.name + ".log").write_text(
         corners.with_name(corners.name + ".log").read_text() + "\n".join(lines) + "\n")

@@ -520,8 +520,8 @@ def characteristic_rows(corners, jitter, temperature, supply, signoff, limits):
             by_corner("startup", "first_edge_min_periods"), unit("first_edge"), limit("first_edge"), corners.kind, "A"),
         Row("Supply current", "EN high, full scale", signed_off("supply_current"), unit("supply_current"),
             limit("supply_current"), signoff.kind, "E"),
-        Row("Supply current, powered down", "EN low, IBIAS diode's 10 uA included", by_corner("startup", "idd_off_ua"),
-            "uA", "none", corners.kind, "A"),
+        Row("Supply current, powered down", "EN low after running, IBIAS diode's 10 uA included",
+            by_corner("supply", "idd_off_ua"), "uA", "none", corners.kind, "A"),
         Row("Pass device VDS - VDSAT", "VIN = VDD/3", signed_off("pass_saturation"), unit("pass_saturation"),
             limit("pass_saturation"), signoff.block_kind, "E"),
         Row("V-I loop phase margin", "minimum and full-scale input", signed_off("vi_loop_phase_margin"),
@@ -568,7 +568,7 @@ def write_characteristics(path, table, runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet's plots and characteristics table")
     parser.add_argument("--corners", type=Path, required=True,
-                        help="signoff sim folder with linearity, model, startup and fullscale at tt, slow, fast")
+                        help="signoff sim folder with linearity, model, startup, fullscale and supply at tt, slow, fast")
     parser.add_argument("--jitter", type=Path, required=True, help="signoff sim folder with jitter at tt")
     parser.add_argument("--temperature", type=Path, required=True, help="fullscale at tt swept with --at temp")
     parser.add_argument("--supply", type=Path, required=True, help="fullscale at tt swept with --at vdd")
@@ -580,7 +580,7 @@ def main(argv=None):
         # read and check every input before anything is written
         print("datasheet: reading the runs")
         limits = read_limits(args.limits, LIMIT_ROWS)
-        corners = Run(args.corners, {"linearity", "model", "startup", "fullscale"})
+        corners = Run(args.corners, {"linearity", "model", "startup", "fullscale", "supply"})
         jitter = Run(args.jitter, {"jitter"})
         temperature = Sweep(Run(args.temperature, {"fullscale"}), "temp", 27.0)
         supply = Sweep(Run(args.supply, {"fullscale"}), "vdd", 1.8)
@@ -589,7 +589,7 @@ def main(argv=None):
         wave, periods = startup_data(corners)
         bench_budget, model_budget = jitter_data(jitter, corners)
         table = [row.cells() for row in characteristic_rows(corners, jitter, temperature, supply, signoff, limits)]
-        corner_pairs = [(bench, corner, ()) for bench in ("linearity", "model", "startup", "fullscale")
+        corner_pairs = [(bench, corner, ()) for bench in ("linearity", "model", "startup", "fullscale", "supply")
                         for corner in CORNERS]
         linearity_date = corners.dates([(bench, corner, ()) for bench in ("linearity", "model") for corner in CORNERS])
         startup_date = corners.date("startup", "tt")
