@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout antenna pictures crossings jitter-check mismatch-corners model-sweep datasheet clean
+.PHONY: sim test pytest signoff lock layout rtl antenna pictures crossings jitter-check mismatch-corners model-sweep cosim-duty datasheet clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,8 +17,8 @@ sim:
 	$(SIGNOFF) sim signoff/vfc.toml function --corner tt
 	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner tt --samples 0
 
-# layouts, measurement tests, then the whole sign-off on every configuration
-test: layout pytest signoff
+# layouts, the counter's builds, measurement tests, then the whole sign-off on every configuration
+test: layout rtl pytest signoff
 
 # draw each block in batch Magic, one folder a block for its saved cells
 layout: $(LAYOUTS)
@@ -42,6 +42,18 @@ antenna: build/gds/vfc.gds
 	@grep '^antenna: ' build/layout/vfc/antenna.log
 	@grep -q '^antenna: error areas 0$$' build/layout/vfc/antenna.log || \
 	  { echo "antenna: the check found violations or gave no count, see build/layout/vfc/antenna.log"; exit 1; }
+
+# the counter: its co-simulation top for ngspice's d_cosim
+rtl: build/cosim/counter_cosim.vvp
+
+build/cosim/counter_cosim.vvp: benches/counter_cosim.v rtl/counter.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ benches/counter_cosim.v rtl/counter.sv
+
+# the counter co-simulated in duty-cycled mode at VDD/30 at tt, outside CI
+cosim-duty: build/cosim/counter_cosim.vvp
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/vfc.toml counter_cosim_duty --corner tt --out build/cosim-duty 2>&1 | tee build/cosim-duty.log
 
 pytest:
 	$(PYTHON) -m pytest -v tests

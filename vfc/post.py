@@ -121,6 +121,87 @@ def jitter_check(folder, vdd):
         emit("prediction_error_pct", abs(spread / predicted - 1) * 100)
 
 
+# the counter's first synchroniser stage catches each sample this many reference edges before it is registered
+SYNC_STAGES = 2
+COSIM_MIN_GATES = 2
+
+
+def counter_cosim(folder, vdd):
+    wave = measure.read_wrdata(folder / "counter_cosim.dat")
+    gate, records = read_codes(folder / "counter_cosim.codes")
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(clkref)"], vdd / 2, 1)
+    strobes = measure.crossings(time, wave["v(valid)"], vdd / 2, 1)
+    edges = measure.crossings(time, wave["v(out)"], vdd / 2, 1)
+    counts = gate_edges(reference, strobes, edges, gate)
+    if len(records) != len(counts):
+        raise measure.MeasurementError(f"{len(records)} codes written for {len(counts)} valid strobes")
+    if len(counts) < COSIM_MIN_GATES:
+        raise measure.MeasurementError(f"only {len(counts)} gates, need {COSIM_MIN_GATES}")
+
+    # match each code to its strobe, which it must follow within a reference cycle
+    period = float(np.median(np.diff(reference)))
+    worst = 0
+    for number, ((written, code), strobe, count) in enumerate(zip(records, strobes, counts), start=1):
+        if not strobe < written < strobe + period:
+            raise measure.MeasurementError(f"code {number} written at {written:.6g} s, "
+                                           f"outside the reference cycle of its strobe at {strobe:.6g} s")
+        emit(f"code_{number}", code)
+        emit(f"edges_{number}", count)
+        worst = max(worst, abs(code - count))
+    emit("code_error_counts", worst)
+
+
+def gate_edges(reference, strobes, edges, gate):
+    """OUT's rising edges in the gate that each valid strobe closes.
+
+    A code registered at reference edge n is the difference of the words that the first
+    synchroniser stage caught at edges n - 2 - gate and n - 2.
+    """
+    if len(reference) < 2:
+        raise measure.MeasurementError("fewer than two reference clock edges")
+    period = float(np.median(np.diff(reference)))
+    counts = []
+    for strobe in strobes:
+        index = int(np.searchsorted(reference, strobe, side="right")) - 1
+        if index < 0 or strobe - reference[index] > period / 4:
+            raise measure.MeasurementError(f"valid rose at {strobe:.6g} s, not just after a reference edge")
+        start = index - SYNC_STAGES - gate
+        end = index - SYNC_STAGES
+        if start < 0:
+            raise measure.MeasurementError(f"valid rose at {strobe:.6g} s, before a whole gate of reference edges")
+        counts.append(int(np.count_nonzero((edges > reference[start]) & (edges <= reference[end]))))
+    return counts
+
+
+def read_codes(path):
+    """Gate length in reference cycles, and each code with the time in seconds at which it was written."""
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines or len(lines[0][1]) != 2 or lines[0][1][0] != "gate_cycles":
+        raise measure.MeasurementError(f"{path}: no gate_cycles line first")
+    try:
+        gate = int(lines[0][1][1])
+    except ValueError:
+        raise measure.MeasurementError(f"{path}: unreadable gate length {lines[0][1][1]}") from None
+    if gate < 1:
+        raise measure.MeasurementError(f"{path}: gate length {gate}")
+    records = []
+    for number, fields in lines[1:]:
+        try:
+            if len(fields) != 2:
+                raise ValueError(f"{len(fields)} fields, expected 2")
+            written, code = float(fields[0]) * 1e-9, int(fields[1])
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}:{number}: {error}") from None
+        if not 0 <= code < 1 << 16 or not np.isfinite(written):
+            raise measure.MeasurementError(f"{path}:{number}: code {code} at {written:.6g} s")
+        records.append((written, code))
+    return gate, records
+
+
 def read_ratios(path):
     if not path.is_file():
         raise measure.MeasurementError(f"{path}: no such file")
@@ -134,6 +215,7 @@ def read_ratios(path):
 
 
 BENCHES = {
+    "counter_cosim": counter_cosim,
     "function": function,
     "jitter": jitter,
     "jitter_check": jitter_check,
