@@ -51,9 +51,17 @@ build/cosim/counter_cosim.vvp: benches/counter_cosim.v rtl/counter.sv
 	iverilog -g2012 -o $@ benches/counter_cosim.v rtl/counter.sv
 
 # the counter co-simulated in duty-cycled mode at VDD/30 at tt, outside CI
+COSIM_DUTY := $(SIGNOFF) sim signoff/vfc.toml counter_cosim_duty --corner tt --out build/cosim-duty
 cosim-duty: build/cosim/counter_cosim.vvp
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/vfc.toml counter_cosim_duty --corner tt --out build/cosim-duty 2>&1 | tee build/cosim-duty.log
+	echo "command: $(COSIM_DUTY)" > build/cosim-duty.log
+	$(COSIM_DUTY) 2>&1 | tee -a build/cosim-duty.log
+
+# the counter's timing in both modes, RTL with the converter's model, for the datasheet
+build/counter-timing/timing.log: benches/counter_timing_tb.sv rtl/counter.sv rtl/vfc_model.sv rtl/vfc_model_table.svh
+	@mkdir -p build/counter-timing
+	iverilog -g2012 -I rtl -o build/counter-timing/timing.vvp benches/counter_timing_tb.sv rtl/counter.sv rtl/vfc_model.sv
+	vvp -n build/counter-timing/timing.vvp > $@
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -103,7 +111,7 @@ model-sweep:
 
 # the datasheet's runs, then its plots and characteristics table in doc/, outside CI
 # The runs take --samples 0 because fullscale's mismatch row would otherwise add 30 samples at each corner.
-datasheet:
+datasheet: build/cosim/counter_cosim.vvp build/counter-timing/timing.log cosim-duty
 	@test -f build/signoff/vfc/spec/values.csv || \
 	  { echo "datasheet: build/signoff/vfc/spec/values.csv is missing, run the full sign-off (make test) first"; exit 1; }
 	@mkdir -p build
@@ -115,10 +123,13 @@ datasheet:
 	run corners linearity model startup fullscale supply --corner tt,slow,fast --samples 0 -j 3; \
 	run jitter jitter --corner tt --samples 0; \
 	run temperature fullscale --corner tt --at temp=0,27,70 --samples 0 -j 3; \
-	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3
+	run supply fullscale --corner tt --at vdd=1.62,1.8,1.98 --samples 0 -j 3; \
+	run cosim counter_cosim --corner tt,slow,fast -j 3
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m vfc.datasheet --corners build/datasheet-corners \
 	  --jitter build/datasheet-jitter --temperature build/datasheet-temperature --supply build/datasheet-supply \
 	  --values build/signoff/vfc/spec/values.csv --out doc
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m vfc.code_sheet --corners build/datasheet-corners \
+	  --cosim build/datasheet-cosim --duty build/cosim-duty --timing build/counter-timing/timing.log --out doc
 
 # copy the locked limits again
 lock:
