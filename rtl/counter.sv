@@ -37,11 +37,26 @@ module counter (
         else        gray_q <= count_next ^ (count_next >> 1);
     end
 
+    // release the reset in step with clk_ref
+    // rst_n is asserted asynchronously but released through two flops, because a release near a
+    // clk_ref edge could otherwise free the state register a cycle before vfc_en and leave the
+    // converter off for good. The Gray register needs no such flops: vfc_en is low until two
+    // cycles after the release, so vfc_clk is still when its reset ends.
+    logic [1:0] reset_sync;
+    logic       ref_rst_n;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign ref_rst_n = reset_sync[1];
+
     // bring the count into clk_ref
     logic [15:0] sync_meta, sync_q;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             sync_meta <= '0;
             sync_q    <= '0;
         end else begin
@@ -69,8 +84,8 @@ module counter (
     logic [12:0] left;       // cycles left in the state, less one
     logic [15:0] last;       // the sample at the gate's start
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             state  <= S_OFF;
             left   <= '0;
             last   <= '0;

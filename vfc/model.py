@@ -174,6 +174,24 @@ def period(parameters, vin, vdd=None):
     return ramps + turns
 
 
+def startup(parameters, ratio, vdd=None):
+    """EN to OUT's first rise: C*V_low/I_charge(V_low) from the clamped 0 V, C*int dV/I_charge up to V_high, and td_high.
+
+    The current tables start at VDD/3, so the ramp below V_low is taken at the charge current there.
+    The V-I loop's own settling after EN is not in the blocks' figures and is left out.
+    """
+    vdd = parameters.vdd if vdd is None else vdd
+    levels = np.array(LEVELS) * vdd
+    charge, _ = ramp_currents(parameters, ratio * vdd)
+    high, low = thresholds(parameters, vdd)
+    if not 0 < low < high:
+        raise MeasurementError("the thresholds cross or sit below 0 V")
+    charge_high, _, _, discharge_low = turn_currents(parameters, ratio * vdd, vdd)
+    delay_high, _ = loop_delays(parameters, charge_high, discharge_low)
+    first = parameters.capacitance * low / current_at(levels, charge, low)
+    return first + ramp_time(parameters.capacitance, low, high, levels, charge) + delay_high
+
+
 def frequency(parameters, ratio, vdd=None):
     """f = 1/T at VIN = ratio*VDD."""
     vdd = parameters.vdd if vdd is None else vdd
