@@ -43,8 +43,10 @@ antenna: build/gds/vfc.gds
 	@grep -q '^antenna: error areas 0$$' build/layout/vfc/antenna.log || \
 	  { echo "antenna: the check found violations or gave no count, see build/layout/vfc/antenna.log"; exit 1; }
 
-# the counter: its co-simulation top for ngspice's d_cosim
+# the counter: its co-simulation top for ngspice's d_cosim, and the stock flow, whose netlist the
+# counter bench reads
 rtl: build/cosim/counter_cosim.vvp
+	NUM_CORES=$$(nproc) flow/counter_flow.sh
 
 build/cosim/counter_cosim.vvp: benches/counter_cosim.v rtl/counter.sv
 	@mkdir -p build/cosim

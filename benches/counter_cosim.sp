@@ -4,7 +4,7 @@ Counter co-simulation with the converter at full scale, continuous mode
 
 * A 16-cycle gate of the chip's 32.768 kHz reference takes hours on the macro, so the same RTL runs
 * from a reference sixteen times faster. The Verilog top reads its mode from the plusargs.
-.param ratio=0.3333333 fref=524288 tstop=175u
+.param ratio=0.3333333 fref=524288 tstop=180u
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
 vvin VINSRC 0 {ratio*vdd}

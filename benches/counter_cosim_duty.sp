@@ -4,7 +4,7 @@ Counter co-simulation with the converter at VDD/30, duty-cycled mode
 
 * The same RTL runs from a reference sixteen times faster than the chip's 32.768 kHz, as in the
 * continuous bench. A 64-cycle gate is the shortest that leaves time to settle in duty mode.
-.param ratio=0.0333333 fref=524288 tstop=700u
+.param ratio=0.0333333 fref=524288 tstop=710u
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
 vvin VINSRC 0 {ratio*vdd}
