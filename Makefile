@@ -68,10 +68,12 @@ build/counter-timing/timing.log: benches/counter_timing_tb.sv rtl/counter.sv rtl
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# every core: each ngspice run takes one thread
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff:
 	@set -e; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  echo "== signoff run $$config -j $(SIGNOFF_JOBS)"; \
+	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS); \
 	done
 
 # small PNGs of the built layouts for the documents, with KLayout's Python module

@@ -123,3 +123,13 @@ def test_deck_settings_read_from_the_co_simulation_decks():
     duty = code_sheet.deck_settings(ROOT / "benches" / "counter_cosim_duty.sp")
     assert duty["gate_log2"] == 6 and duty["duty"] == 1
     assert duty["ratio"] == pytest.approx(1 / 30, rel=1e-5)
+
+
+def test_whole_sheet_fails_and_writes_nothing_without_its_runs(tmp_path, capsys):
+    out = tmp_path / "doc"
+    arguments = ["--corners", str(tmp_path / "datasheet-corners"), "--cosim", str(tmp_path / "datasheet-cosim"),
+                 "--duty", str(tmp_path / "cosim-duty"), "--timing", str(tmp_path / "timing.log"),
+                 "--rtl", str(ROOT / "rtl" / "counter.sv"), "--benches", str(ROOT / "benches"), "--out", str(out)]
+    assert code_sheet.main(arguments) == 1
+    assert "datasheet-corners" in capsys.readouterr().err
+    assert not out.exists()

@@ -255,8 +255,7 @@ def write_tables(path, resolution, duty, cosim, runs, constants):
     lines += ["", "Codes of the RTL counter clocked by the converter's transistors, against OUT's rising edges",
               "counted in the same gate (runs F and G).", ""]
     lines += rst_table(["Case", "Codes", "OUT edges", "Largest error"], cosim)
-    lines += ["", "Runs:", ""]
-    lines += rst_table(["Run", "Command", "Netlist", "Date"], runs)
+    lines += datasheet.runs_table(runs)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"code sheet: wrote {path}")
 

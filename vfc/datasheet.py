@@ -469,6 +469,11 @@ def rst_table(header, body):
     return lines + [rule]
 
 
+def runs_table(runs):
+    """The closing list of the runs that a generated table's Run column names."""
+    return ["", "Runs:", ""] + rst_table(["Run", "Command", "Netlist", "Date"], runs)
+
+
 def characteristic_rows(corners, jitter, temperature, supply, signoff, limits):
     """Every row of the table, each tagged with the run that it comes from (A to E)."""
     def by_corner(bench, name):
@@ -559,8 +564,7 @@ def write_characteristics(path, table, runs):
         "",
     ]
     lines += rst_table(header, table)
-    lines += ["", "Runs:", ""]
-    lines += rst_table(["Run", "Command", "Netlist", "Date"], runs)
+    lines += runs_table(runs)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"datasheet: wrote {path}, {len(table)} rows")
 
