@@ -7,12 +7,13 @@ Converter supply current at full scale
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
 vvin VINSRC 0 {ratio*vdd}
-* enabled from 0.5 us, then powered down again from 36 us for the current that stays on
-venb ENBSRC 0 pulse({vdd} 0 0.5u 2n 2n 35.5u 1)
+* enabled from 0.5 us, then powered down again from 44.5 us for the current that stays on
+* The fast corner's sixth edge comes at about 41 us.
+venb ENBSRC 0 pulse({vdd} 0 0.5u 2n 2n 44u 1)
 xfix VDD 0 VBENCH VINSRC ENBSRC OUT Q vfc_fixture
 
 .save v(OUT) v(VDD) i(vdd)
-.tran 5n 44u 0 10n
+.tran 5n 52u 0 10n
 
 .control
 run
@@ -24,7 +25,7 @@ let idd_ua = -idd*1e6
 print idd_ua
 
 * the IBIAS diode stays connected with EN low
-meas tran idd_off avg i(vdd) from=40u to=44u
+meas tran idd_off avg i(vdd) from=48u to=52u
 let idd_off_ua = -idd_off*1e6
 print idd_off_ua
 .endc

@@ -16,6 +16,10 @@ stages=$work/logs/sky130hd/counter/base
 export NUM_CORES="${NUM_CORES:-2}"
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 
+# keep Yosys's abc on a short temporary folder
+# abc can hang where TERM is unset or dumb and TMPDIR is a long path, as it may be in CI.
+export TMPDIR=/tmp
+
 # check the tools
 if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
   echo "counter_flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
