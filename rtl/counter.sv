@@ -66,16 +66,16 @@ module counter (
     end
 
     // clamp the gate, keep the converter on where it can't settle
-    logic [3:0]  gate;       // gate_log2 clamped
-    logic [12:0] gate_len;   // 2^gate cycles
-    logic        continuous; // converter kept on: continuous mode, or gates too short to settle
+    logic [3:0]  gate;         // gate_log2 clamped
+    logic [12:0] gate_cycles;  // 2^gate
+    logic        continuous;   // converter kept on: continuous mode, or gates too short to settle
     logic [15:0] count_now;
 
-    assign gate       = (gate_log2 < 4'(GATE_MIN)) ? 4'(GATE_MIN) :
-                        (gate_log2 > 4'(GATE_MAX)) ? 4'(GATE_MAX) : gate_log2;
-    assign gate_len   = 13'd1 << gate;
-    assign continuous = !duty || (gate_len < 13'(LEAD));
-    assign count_now  = gray_to_binary(sync_q);
+    assign gate        = (gate_log2 < 4'(GATE_MIN)) ? 4'(GATE_MIN) :
+                         (gate_log2 > 4'(GATE_MAX)) ? 4'(GATE_MAX) : gate_log2;
+    assign gate_cycles = 13'd1 << gate;
+    assign continuous  = !duty || (gate_cycles < 13'(LEAD));
+    assign count_now   = gray_to_binary(sync_q);
 
     // sequence the gates
     // A sample is the word that the first stage caught two edges earlier, so vfc_en rises LEAD cycles
@@ -107,7 +107,7 @@ module counter (
                 S_SETTLE: begin
                     if (left == '0) begin
                         state <= S_GATE;
-                        left  <= gate_len - 13'd1;
+                        left  <= gate_cycles - 13'd1;
                         last  <= count_now;
                     end else begin
                         left <= left - 13'd1;
@@ -119,11 +119,11 @@ module counter (
                         valid <= 1'b1;
                         last  <= count_now;
                         if (continuous) begin
-                            left <= gate_len - 13'd1;
+                            left <= gate_cycles - 13'd1;
                         end else begin
                             // off for the rest of a frame of two gate lengths
                             state  <= S_OFF;
-                            left   <= gate_len - 13'(LEAD) - 13'd1;
+                            left   <= gate_cycles - 13'(LEAD) - 13'd1;
                             vfc_en <= 1'b0;
                         end
                     end else begin
