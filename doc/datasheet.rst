@@ -200,6 +200,59 @@ it is highest at the fast corner, still under the specification's limit.
    every block extracted), and the orange bars from the
    model at the typical corner (run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``). Made by ``make datasheet`` on 2026-12-24.
 
+Respiration code
+----------------
+
+You can turn OUT into a respiration code with the gated counter ``rtl/counter.sv``, which is
+placed in the chip's logic beside the macro. It counts OUT's rising edges in a gate of
+2^gate_log2 cycles of the chip's 32.768 kHz reference and gives the count on code[15:0], with a
+one-cycle strobe on valid. Connect OUT to vfc_clk and vfc_en to EN. The README gives the ports.
+
+The count runs in Gray code on OUT, and the reference samples it through a two-flop
+synchroniser, so a sample is never more than one edge out. The code is the difference of two
+samples one gate apart, modulo 2^16. In continuous mode (duty low) the gates follow each other,
+so an edge that one gate misses is counted in the next, and the codes of a run add up to every
+edge. gate_log2 is clamped to 4..12, so the longest gate of 125 ms still fits 16 bits at the
+slow corner's full scale.
+
+In duty-cycled mode (duty high) the counter powers the converter only around each gate, in a
+frame of two gates. vfc_en rises 42 reference cycles before the gate, which leaves 40 cycles
+(1.22 ms) for the first edge at minimum input (about 1 ms) and 2 for the synchroniser, and
+falls with the strobe that ends the gate. A gate shorter than 42 cycles leaves no time to
+settle, so for gate_log2 of 4 and 5 vfc_en stays high and the counter runs as in continuous
+mode.
+
+.. figure:: datasheet_code_timing.png
+
+   vfc_en, OUT's edges and the strobes with their codes, for a 64-cycle gate at full scale in
+   both modes, from reset, with each gate shaded between its sampling edges. Run H, the
+   counter's RTL with the converter's SystemVerilog model.
+
+The model column of the figure below is the errors-and-noise model's frequency times the gate.
+The co-simulation runs the RTL counter in Icarus, through ngspice's d_cosim, clocked by the
+extracted macro's OUT. To keep each corner within a few minutes it uses a reference sixteen
+times the chip's (524.288 kHz) with the same RTL, 16-cycle gates in continuous mode at full
+scale, and 64-cycle gates in duty-cycled mode at VDD/30 at tt. Each code is compared with OUT's
+rising edges counted between the same sampling edges.
+
+.. figure:: datasheet_code.png
+
+   Code against input for the longest gate, from the model at three corners (run A), and the
+   co-simulation's codes against OUT's edges and the model (runs F and G).
+
+The supply current in duty-cycled mode is the share of time with EN high times the enabled
+current, plus the current that never turns off for the rest of the frame, because the IBIAS
+diode stays connected while EN is low:
+
+::
+
+   I = I_off + duty * (I_on - I_off)
+
+I_on and I_off come from the supply testbench, which runs the converter at full scale and then
+holds EN low. The average is therefore at least I_off, about 10.4 uA, however short the gates.
+
+.. include:: code_characteristics.rst
+
 Layout
 ------
 

@@ -177,9 +177,8 @@ The landed design, with comparator_hi, comparator_lo and the divider extracted, 
 from a clean clone and held against runs that the project does not make (full scale at twelve
 corners, 30 mismatch samples at the highest crossing, eleven-point nonlinearity, recovery from
 overrange and EN toggles). No new fault was found in the landed work. The plan for drawing
-every block, the macro and the respiration code was then reviewed. The counter is not built
-yet, so DR-17 and DR-19 to DR-21 stay open and name the test that will cover each. DR-18 is
-closed by the macro.
+every block, the macro and the respiration code was then reviewed. DR-18 is closed by the
+macro, and DR-17 and DR-19 to DR-21 by the counter and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -195,11 +194,14 @@ closed by the macro.
        declare the two clocks asynchronous. At 0x7FFF to 0x8000 a glitch sampled by clk_ref
        flips Gray bit 14, and neither Icarus nor a zero-skew co-simulation shows it.
      - Serious
-     - Open: the counter is not built. The Gray count will be a register in the vfc_clk
-       domain feeding a two-flop synchroniser, timed by a set_max_delay bound with no clock
-       groups, and the bench will check one changed bit per vfc_clk edge.
-     - Open. To be covered by the counter bench (RTL and gate level), the flow's slack rows
-       and a logic fault that combines the Gray word.
+     - The Gray count is a register on vfc_clk feeding the two-flop synchroniser. The SDC has
+       no clock groups and bounds the Gray bus at 10 ns with set_max_delay, and the flow's
+       setup slack at both corners is that bound's (8.46 ns at slow and 9.51 ns at fast in
+       `signoff run signoff/vfc.toml` on 2026-12-24).
+     - counter bench: its word monitor on the RTL and on the synthesised netlist, and its
+       check that every first synchroniser stage takes a vfc_clk flip-flop; the flow's slack
+       rows; the logic fault counter_gray_xor, which the counter bench catches with 72,110
+       failed checks in the same run
    * - DR-18
      - With vfc drawn, the model bench's own transistor run keeps the schematic top level and
        a ramp wire estimate that is gone, so the model and its reference agree while both
@@ -216,25 +218,26 @@ closed by the macro.
      - The duty-cycled supply figure left out the IBIAS diode, which stays on while EN is low
        (10.3 uA at tt), so it read about 44 uA against 48.8 uA.
      - Serious
-     - Open: the counter is not built. The figure will be I_off + duty*(I_on - I_off), with
-       I_off from the supply bench run with EN low.
-     - Open. To be covered by the supply bench with EN low and the datasheet's duty-mode figure.
+     - The figure is I_off + duty*(I_on - I_off), with I_off from the supply bench run with EN
+       low. For gate_log2 = 9, EN is high 554 of 1024 cycles, and the supply bench's 91.58 uA
+       on and 10.40 uA off at tt give 54.3 uA (`signoff run signoff/vfc.toml`, 2026-12-24).
+     - supply bench (idd_off_ua with EN low after running) and the datasheet's duty-mode table
    * - DR-20
      - gate_log2 = 13 at the slow corner counts 79,150 edges, which a 16-bit difference reads
        as 13,614. Gates of 16 and 32 cycles are too short for 40 settling cycles.
      - Minor
-     - Open: the counter is not built. gate_log2 will be clamped to 4..12, and vfc_en will stay
-       high when a gate is too short to settle.
-     - Open. To be covered by the counter bench at gate_log2 = 3, 4, 12 and 15, and in duty
-       mode at 4.
+     - gate_log2 is clamped to 4..12, and vfc_en stays high when a gate is shorter than the 42
+       cycles before it (40 to settle and 2 for the synchroniser).
+     - counter bench at gate_log2 = 3, 4, 12 and 15, and in duty mode at 4
    * - DR-21
      - A 16-cycle gate of the 32.768 kHz reference is 488 us, so three gates take about
        15 minutes a corner in co-simulation.
      - Minor
-     - Open: the counter is not built. The co-simulation will run the same RTL with a
-       524.288 kHz reference and a 16-cycle gate in continuous mode, and the duty case at
-       VDD/30 as a make target.
-     - Open. To be covered by counter_cosim at every corner.
+     - counter_cosim runs the same RTL with a 524.288 kHz reference and a 16-cycle gate in
+       continuous mode, and says so in its log. The duty case at VDD/30 is `make cosim-duty`.
+       In `signoff run signoff/vfc.toml` on 2026-12-24 a corner took 5.8, 7.4 and 4.6 minutes
+       at tt, slow and fast on the extracted macro, beside the other benches.
+     - counter_cosim at every corner
    * - DR-22
      - The REFP diode sat in vi_converter and its copies in current_source, in another well and
        guard ring, so the ratio that sets full scale had no common centroid, and its gradient

@@ -342,3 +342,26 @@ Full-scale margins under 3 sigma on the macro
    does not leave. The centring stays at the third run's balance, and the margins stay
    listed in `signoff/pending` (fullscale-margins).
 
+
+Counter's state freed before vfc_en
+   The first counter took rst_n straight to every clk_ref register. A release close to a
+   clk_ref edge can free the state register a cycle before vfc_en, and the sequencer then
+   waits in its settling state with the converter off, for good, reading every code as 0.
+   The hazard was found by reading the RTL against the flow's reset timing, not by a failing
+   run. rst_n is now released to the clk_ref registers through two flip-flops, and the SDC
+   leaves the pin untimed.
+
+XOR-combined Gray word silent at gate level
+   The logic fault that forms the Gray word as a XOR of a binary count gave no failure in the
+   gate-level runs, because the kit's functional models put the unit delay on flip-flops
+   alone, so the XOR never glitches. The kit's timing models with an SDF from OpenSTA apply
+   the delays, but the XOR's pulses are narrower than the gates' own delays and Icarus filters
+   them. The counter bench now also reads the synthesised netlist and fails each
+   synchroniser input that does not come from a vfc_clk flip-flop (15 of 16 under the
+   fault). The RTL runs catch the fault too, because Icarus settles the XOR in more than one
+   step and the word monitor sees a zero-width intermediate word.
+
+Co-simulation cut short by the reset synchroniser
+   The reset synchroniser delays vfc_en by two reference cycles, so the third strobe of the
+   co-simulation came 0.5 us after its 175 us stop, and the tt run gave two gates. The deck
+   now stops at 180 us.

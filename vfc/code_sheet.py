@@ -17,6 +17,7 @@ from .model_bench import read_curve
 REFERENCE_HZ = 32768.0
 GATES = tuple(range(4, 13))
 DUTY_EXAMPLE = 9
+TIMING_GATE = 6
 RTL = Path("rtl/counter.sv")
 LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", re.MULTILINE)
 
@@ -163,7 +164,7 @@ def plot_code(path, curves, cosim, duty, settings, runs):
     left.grid(True, linewidth=0.3)
     left.legend(fontsize=7)
 
-    right.set_title("Co-simulation, codes and OUT edges", fontsize=9)
+    right.set_title("Co-simulation, per gate", fontsize=9)
     labels = []
     for position, (name, gates, corner, setting) in enumerate(
             [(corner, cosim[corner], corner, settings["continuous"]) for corner in CORNERS]
@@ -188,7 +189,7 @@ def plot_code(path, curves, cosim, duty, settings, runs):
     save(figure_, path, datasheet.caption(text, runs[1][1].kind, dates), datasheet.comment(runs))
 
 
-def plot_timing(path, events, log, date):
+def plot_timing(path, events, constants, log, date):
     figure_, rows = datasheet.plt.subplots(2, 1, figsize=datasheet.FIGURE_SIZE, dpi=datasheet.DPI, sharex=True)
     for axes, mode in zip(rows, ("continuous", "duty")):
         enable, edges, strobes = timing_trace(events[mode])
@@ -197,12 +198,16 @@ def plot_timing(path, events, log, date):
         axes.step(steps + [steps[-1] + 1e3], levels + [levels[-1]], where="post", color="tab:red", linewidth=1,
                   label="vfc_en")
         axes.vlines(edges, 1.3, 1.7, color="tab:blue", linewidth=0.2, label="OUT edges")
-        for cycle, code in strobes:
+        for number, (cycle, code) in enumerate(strobes):
+            # shade the gate between its two sampling edges, two cycles before each strobe
+            end = cycle - constants["SYNC_STAGES"]
+            axes.axvspan(end - 2**TIMING_GATE, end, color="0.9", zorder=0,
+                         label="gate" if number == 0 else None)
             axes.plot([cycle, cycle], [2.0, 2.5], color="tab:green", linewidth=1.2)
             axes.annotate(f"{code}", (cycle, 2.5), textcoords="offset points", xytext=(2, 1), fontsize=6)
         axes.set_yticks([0.5, 1.5, 2.25], ["vfc_en", "OUT", "valid, code"], fontsize=7)
         axes.set_ylim(-0.2, 2.9)
-        axes.set_title(f"{mode} mode, gate_log2 = 6", fontsize=9)
+        axes.set_title(f"{mode} mode, gate_log2 = {TIMING_GATE}", fontsize=9)
         axes.grid(True, axis="x", linewidth=0.3)
     rows[-1].set_xlim(-10, 410)
     rows[-1].set_xlabel("reference cycles after reset")
@@ -220,7 +225,7 @@ def resolution_rows(curves, supply, constants):
         current = average_current(supply["tt"]["idd_ua"], supply["tt"]["idd_off_ua"], share)
         rows.append([f"{gate}", f"{2**gate}", f"{gate_seconds(gate) * 1e3:.3g}", f"{codes['tt']}",
                      f"{min(codes.values())} to {max(codes.values())}", f"{math.log2(codes['tt']):.1f}",
-                     f"{100 / codes['tt']:.3g}", f"{1.8 / 3 / codes['tt'] * 1e6:.3g}",
+                     f"{100 / codes['tt']:.3g}", f"{1.8 / 3 / codes['tt'] * 1e6:.4g}",
                      "continuous" if share == 1 else f"{share * 100:.1f}", f"{current:.1f}"])
     return rows
 
@@ -247,7 +252,7 @@ def write_tables(path, resolution, duty, cosim, runs, constants):
               f"(run A). The duty-mode columns take a frame of two gates with vfc_en high for "
               f"{lead_cycles(constants)} cycles",
               "before the gate and during it, and the supply bench's currents at tt.", ""]
-    lines += rst_table(["gate_log2", "Cycles", "Gate (ms)", "Code tt", "Code slow to fast", "Bits", "1 count (% FS)",
+    lines += rst_table(["gate_log2", "Cycles", "Gate (ms)", "Code tt", "Code, all corners", "Bits", "1 count (% FS)",
                         "1 count at VIN (uV)", "EN high (%)", "Supply (uA)"], resolution)
     lines += ["", f"Duty-mode supply current for gate_log2 = {DUTY_EXAMPLE}, I_off + duty * (I_on - I_off), "
               "from the supply bench (run A).", ""]
@@ -304,7 +309,7 @@ def main(argv=None):
         plot_code(args.out / "datasheet_code.png", curves, cosim, duty, settings,
                   [("model bench", corners, model_dates), ("counter_cosim bench", cosim_run, cosim_dates),
                    ("counter_cosim_duty bench", duty_run, duty_date)])
-        plot_timing(args.out / "datasheet_code_timing.png", events, args.timing, timing_date)
+        plot_timing(args.out / "datasheet_code_timing.png", events, constants, args.timing, timing_date)
         write_tables(args.out / "code_characteristics.rst", resolution_rows(curves, supply, constants),
                      duty_rows(supply, constants), cosim_rows(cosim, duty), runs, constants)
     except (MeasurementError, OSError) as error:

@@ -72,10 +72,11 @@ on the nine extracted blocks joined by the bench, without the macro's top-level 
 adds 7.9 fF to GATE, 5.4 fF to FB, 6.9 fF to REFP and 19.8 fF to RAMP; that stays listed in
 `signoff/pending` (macro-block-benches).
 
-The macro figures come from `signoff run signoff/vfc.toml` on 2026-12-23, with the layout as
-committed. The schematic figures come from `signoff sim signoff/vfc.toml function linearity
-ratiometric supply fullscale jitter startup headroom stability model --schematic --corner
-tt,slow,fast` on the same day, with every block and the top level as schematics and no wiring.
+The macro figures come from `signoff run signoff/vfc.toml` on 2026-12-24, with the layout as
+committed, and equal those of the run of 2026-12-23. The schematic figures come from `signoff sim
+signoff/vfc.toml function linearity ratiometric supply fullscale jitter startup headroom stability
+model --schematic --corner tt,slow,fast` on 2026-12-23, with every block and the top level as
+schematics and no wiring.
 The shift is the extracted figure less the schematic's; the three rows marked extracted blocks
 ran on the blocks, as said above.
 
@@ -106,9 +107,9 @@ and V-I converter's own extracted wiring takes about 3 degrees of phase margin.
 
 The corners are those of the specification's sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 res and cap low) and fast (ff, 1.98 V, 70 C, res and cap high). Rows that the specification sets
-at the typical corner alone were run there alone. The same run's startup bench reads 10.28 uA at
-tt, 10.21 uA at slow and 11.78 uA at fast of supply current with EN low, where leakage adds to
-the IBIAS diode's 10 uA, which the bench feeds from VDD.
+at the typical corner alone were run there alone. The same run's supply bench reads 10.40 uA
+at tt with EN low after running. That is almost all the IBIAS diode's 10 uA, which the bench feeds
+from VDD, and the datasheet gives it at every corner.
 
 Magic's extraction counts the metal 4 over each MIM top plate against the metal 3 bottom plate,
 which the MIM layer shields in silicon. Each top plate is contacted by one 0.32 um strip, the
@@ -411,6 +412,98 @@ of 2026-12-24 over all 14 corners, on the extracted macro, found the agreement a
 and the model's nonlinearity at most 0.26%, with no miss; the full scale without the MIM count
 is at most 318.4 kHz, at ss, 1.98 V, 0 C, passives low.
 
+## The respiration code
+
+A gated counter, `rtl/counter.sv`, turns OUT into a respiration code: the number of OUT edges in
+a gate of 2^gate_log2 cycles of the chip's 32.768 kHz reference. It is synthesisable
+SystemVerilog and is placed in the chip's own logic beside the macro.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref | in | The chip's 32.768 kHz reference |
+| rst_n | in | Asynchronous reset, active low |
+| vfc_clk | in | The converter's OUT |
+| gate_log2[3:0] | in | Gate of 2^gate_log2 reference cycles, clamped to 4..12 (0.49 ms to 125 ms) |
+| duty | in | 0: the converter runs continuously; 1: the counter powers it only around each gate |
+| vfc_en | out | Drives the converter's EN |
+| code[15:0] | out | OUT edges in the last gate |
+| valid | out | High for one reference cycle when code is renewed |
+
+A 16-bit Gray count runs on vfc_clk and is held in a register, so the word that clk_ref samples
+through a two-flop synchroniser changes by one bit per edge. The code is the difference of two
+samples one gate apart, modulo 2^16. In continuous mode the gates follow each other, so no edge
+is lost and each gate's quantisation error carries into the next. In duty-cycled mode a frame is
+two gates long: vfc_en rises 42 reference cycles before the gate (40 to settle, the first edge at
+minimum input taking about 1 ms, and 2 for the synchroniser) and falls with the strobe at its
+end. A gate shorter than 42 cycles (gate_log2 below 6) leaves no time to settle, so vfc_en then
+stays high and the counter works as in continuous mode. rst_n is asserted asynchronously and
+released through two flip-flops on clk_ref, and vfc_en stays low until two cycles after the
+release, so the Gray register leaves reset while vfc_clk is still.
+
+Connect the counter to the macro with two wires:
+
+- OUT to vfc_clk. OUT is characterised into one dfxtp_1 clock pin and 20 fF, 21.8 fF in all. In
+  the routed counter vfc_clk is the input of one clkbuf_16 (7.4 fF), so keep the wire from OUT
+  under about 14 fF.
+- vfc_en to EN. vfc_en is a standard-cell output, as EN needs.
+
+Feed clk_ref from the chip's reference and give rst_n a low pulse at power-up, after VDD and
+IBIAS have settled. Read code when valid is high.
+
+`signoff/vfc.toml` judges the counter by three benches, whose rows are locked in
+`signoff/counter.limits.toml`:
+
+- `counter` (`python3 -m vfc.counter_bench`, no process corner): a self-checking testbench in
+  Icarus around `rtl/vfc_model.sv`, a real-number model of the converter whose frequency, start-up
+  and period jitter come from a table that `python3 -m vfc.model_table` writes from the
+  errors-and-noise model at tt. It runs on the RTL and on the flow's synthesised netlist with the
+  kit's functional cell models, from random phases of the two clocks, and checks each code
+  against the model's edges, the sum of the codes exactly, both wrap-arounds, gate_log2 at 3, 4,
+  12 and 15, both modes, duty and reset toggled mid-gate, and that the word entering the
+  synchroniser changes by at most one bit per vfc_clk edge. The kit's functional models give
+  combinational cells no delay, so the netlist is also read to check that every first-stage
+  input comes from a vfc_clk flip-flop. A reset test fails on any unknown output after reset.
+- `counter_flow` (`flow/counter_flow.sh`, no process corner): the kit's stock OpenROAD flow for
+  sky130hd in `build/counter_flow`, with clk_ref constrained at 1 MHz and vfc_clk at 500 kHz, no
+  clock groups, a 10 ns set_max_delay on the Gray bus into the synchroniser, and slack read at
+  the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+- `counter_cosim` (every corner): ngspice's d_cosim runs the RTL in Icarus, clocked by the
+  extracted macro's OUT, and the post script compares each code with OUT's rising edges counted
+  in the same gate. To keep a corner within a few minutes it runs in continuous mode at full
+  scale with a 16-cycle gate of a 524.288 kHz reference, sixteen times the chip's, with the same
+  RTL.
+
+The counter's rows from `signoff run signoff/vfc.toml` on 2026-12-24 (the co-simulation on the
+extracted macro):
+
+| Row | Limit | Figure |
+|---|---|---|
+| counter_bench, failed checks, RTL (2 seeds) and synthesised netlist (6 seeds) | at most 0 | 0 |
+| counter_reset, outputs unknown after reset, RTL and netlist | at most 0 | 0 |
+| counter_setup_slack_slow, 5% derate, Gray-bus bound included | at least 0 ns | 8.457 ns |
+| counter_setup_slack_fast | at least 0 ns | 9.511 ns |
+| counter_hold_slack_slow | at least 0 ns | 0.403 ns |
+| counter_hold_slack_fast | at least 0 ns | 0.146 ns |
+| counter_route_violations | at most 0 | 0 |
+| counter_cosim, largest code error, tt / slow / fast | at most 1 count | 0 / 0 / 0 |
+
+The worst setup path at both corners is the Gray-bus bound itself, from gray_q[2] into
+sync_meta[2], and the next worst path has 796 ns to spare. The co-simulation's three gates
+read 8, 7 and 7 edges at tt, 9, 10 and 10 at slow and 5, 6 and 5 at fast, and the codes equal
+them. Its duty-cycled case, `make cosim-duty` (VDD/30 at tt, 64-cycle gates of the same
+524.288 kHz reference), read codes of 3, 3 and 3 against 3, 3 and 3 edges on 2026-12-24, with
+vfc_en falling after each gate and rising 42 cycles before the next.
+
+The converter's model for the bench reads the errors-and-noise model at tt. Its start-up, from
+the first ramp out of the clamp to the upper threshold, is 1.06 periods at full scale, where the
+startup bench reads 2.10, because the V-I loop's own settling after EN is not in the blocks'
+figures. The counter's 40 settling cycles (1.22 ms) cover both.
+
+The counter on sky130hd takes a 96 x 96 um die (0.0092 mm2), with 6,106 um2 of cells (646 in all,
+100 of them flip-flops) in a core of 8,217 um2, from the same flow run. The datasheet's
+respiration code section gives the code against the input, the resolution of each gate and the
+duty-cycled supply current.
+
 ## Getting started
 
 You need these on the machine:
@@ -423,11 +516,13 @@ You need these on the machine:
 | Netgen and KLayout | LVS and DRC inside the sign-off |
 | `signoff` | the project's sign-off command, which draws nothing itself: it checks the layouts, runs the benches at each corner and judges every row |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and their tests (`requirements.txt`) |
+| Icarus Verilog 13 | the counter's testbenches, and its co-simulation through ngspice's d_cosim (`ivlng`) |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the counter through the stock sky130hd flow |
 
 Two commands do the work:
 
     make sim     # the converter at the typical corner: VIN/VDD = 1/6 and full scale
-    make test    # the layouts, the measurement tests, then signoff run on every configuration in signoff/
+    make test    # the layouts, the counter's flow, the measurement tests, then signoff run on every configuration
 
 `make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
 environment in `build/venv` and prints `signoff/pending`. On 2026-12-24 `.ci/run` took 16.3 minutes
@@ -449,7 +544,8 @@ These make targets run outside CI and record their results:
 | `make mismatch-corners` | fullscale with 30 mismatch samples at slow, fast and ss, 1.98 V, 0 C, passives low | `build/mismatch-corners.log`, quoted above |
 | `make jitter-check` | the converter with seeded threshold noise | `build/jitter-check.log`, quoted above |
 | `make model-sweep` | the model bench at the locked corners and the crossings | `doc/model_sweep.rst` |
-| `make datasheet` | the datasheet's runs, then its plots and characteristics table (needs a `make test` first) | `doc/datasheet_*.png`, `doc/characteristics.rst` |
+| `make cosim-duty` | the counter co-simulated in duty-cycled mode at VDD/30 at tt | `build/cosim-duty.log`, in the datasheet |
+| `make datasheet` | the datasheet's runs, then its plots and tables (needs a `make test` first) | `doc/datasheet_*.png`, `doc/characteristics.rst`, `doc/code_characteristics.rst` |
 
 While you work on one bench, run it alone at one corner:
 
@@ -460,17 +556,19 @@ While you work on one bench, run it alone at one corner:
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top level `vfc.spice` that connects them |
+| `rtl/` | the gated counter (`counter.sv`) and the converter's SystemVerilog model with its generated table |
+| `flow/` | the counter's configuration and SDC for the stock flow, and `counter_flow.sh`, which runs it |
 | `layout/` | one Magic Tcl script a drawn block, `vfc.tcl` for the macro, in `layout/common/` the drawing helpers that they share, and in `layout/checks/` the macro's antenna check |
-| `benches/` | ngspice decks, one a row family, plus the block benches |
+| `benches/` | ngspice decks, one a row family, plus the block benches, and the counter's Icarus testbenches and co-simulation top |
 | `benches/model/` | the block decks that the model bench runs at each corner |
 | `benches/fixture.spice` | the converter with its bench drive: VIN through 1 kOhm, EN from a kit inverter, IBIAS from 10 uA at VDD, OUT clocking a toggle flip-flop and 20 fF |
-| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`), the errors-and-noise model (`model.py`) and its bench (`model_bench.py`), and the generators of the crossings table, the model sweep, the datasheet's plots and the layout pictures |
+| `vfc/` | measurement code that the benches call after each run (`python3 -m vfc.post BENCH`), the errors-and-noise model (`model.py`) and its bench (`model_bench.py`), the counter's bench runner (`counter_bench.py`) and flow reader (`flow_report.py`), the model table's generator (`model_table.py`), and the generators of the crossings table, the model sweep, the datasheet's plots and tables and the layout pictures |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the inputs they read, and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations that only make targets run (crossings, jitter check) |
 | `doc/` | the datasheet (`datasheet.rst`), the design review table, the design failures, the generated crossings, model sweep and characteristics tables, the plots and the layout pictures |
 
-Four faults are planted. `tests/faults/source_unit_narrow.patch` draws and lists the current
+Five faults are planted. `tests/faults/source_unit_narrow.patch` draws and lists the current
 source's PMOS unit at half the width of the other REFP mirror units, in the schematic and the
 layout script alike, so LVS still matches. The converter's sign-off checks that function_typical
 fails (81.75 kHz on the macro at tt in `signoff run signoff/vfc.toml` on 2026-12-23), and the
@@ -487,5 +585,11 @@ no clock, and the function bench on the patched macro found no OUT edge, which t
 counts as a run that gave no value rather than a catch (`signoff run signoff/vfc.toml` with the
 fault listed, 2026-12-23). Crossing VHI and VLO at the comparators was tried first on the
 schematic, for a slip that a row could catch, but its function bench had not finished after
-15 minutes, so it was not kept. The gated counter is not built yet,
-so no logic fault is planted.
+15 minutes, so it was not kept. `tests/faults/counter_gray_xor.patch` keeps the counter's count
+in binary and forms the Gray word for the synchroniser as a XOR of it, the slip of design review
+DR-17. The converter's sign-off checks that counter_bench fails, after the fault's build has
+synthesised the patched RTL again with `flow/counter_flow.sh synth`. In the run above it gave
+72,110 failed checks: 15 synchroniser inputs that the netlist check found fed by logic, and the
+RTL runs' word monitor, which sees a zero-width intermediate word each time Icarus settles the
+XOR. The gate-level runs gave none, because the kit's functional models give combinational cells
+no delay.
