@@ -525,9 +525,9 @@ Two commands do the work:
     make test    # the layouts, the counter's flow, the measurement tests, then signoff run on every configuration
 
 `make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
-environment in `build/venv` and prints `signoff/pending`. On 2026-12-24 `.ci/run` took 16.3 minutes
+environment in `build/venv` and prints `signoff/pending`. On 2026-12-24 `.ci/run` took 24.0 minutes
 on 8 cores in a fresh clone with an empty HOME, with the whole converter simulated on its
-extracted macro.
+extracted macro, the counter's flow and its co-simulation at three corners.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, and `make test` passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail the build.
