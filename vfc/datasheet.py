@@ -147,8 +147,7 @@ def describe_sweep(sweep):
 
 def model_slope(parameters):
     """The model's rising ramp slope at the upper threshold, at full scale, in V/s."""
-    charge_high, _, _, _ = model.turn_currents(parameters, model.FULL_SCALE * parameters.vdd)
-    return float(charge_high) / parameters.capacitance
+    return float(model.rising_slope(parameters, model.FULL_SCALE * parameters.vdd))
 
 
 # compute from the figures

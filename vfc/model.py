@@ -149,6 +149,12 @@ def compensation_delay(resistance, capacitance):
     return resistance * capacitance
 
 
+def rising_slope(parameters, vin, vdd=None):
+    """The rising ramp's slope at the upper threshold, in V/s."""
+    charge_high, _, _, _ = turn_currents(parameters, vin, vdd)
+    return charge_high / parameters.capacitance
+
+
 def loop_delays(parameters, charge_high, discharge_low):
     """td at each threshold: comparator at its ramp slope, plus latch and switches, less the compensation."""
     rising = charge_high / parameters.capacitance

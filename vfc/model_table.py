@@ -28,8 +28,7 @@ def period_jitter(parameters, extra, ratio):
     """
     full = model.FULL_SCALE * parameters.vdd
     vin = ratio * parameters.vdd
-    charge_high, _, _, _ = model.turn_currents(parameters, vin)
-    slope = charge_high / parameters.capacitance
+    slope = model.rising_slope(parameters, vin)
     current_term = extra["current_jitter_ns"] * 1e-9 * model.period(parameters, vin) / model.period(parameters, full)
     return model.jitter(extra["sigma_high_mv"] * 1e-3, extra["sigma_low_mv"] * 1e-3, slope, current_term)
 
