@@ -139,7 +139,8 @@ them from block simulations at the same corner.
    (extracted macro) and the lines the model.
    Run A, ``signoff sim signoff/vfc.toml linearity model startup fullscale --corner tt,slow,fast --samples 0 -j 3``, made by ``make datasheet`` on 2026-12-24.
 
-The stretch goal of 0.3% is met at every corner, with the least margin at the fast corner.
+The stretch goal of 0.3% is met at every corner on the nominal netlist, with the least margin at
+the fast corner. With mismatch it fails in some samples at the slow and fast corners.
 The model's own sweep of 101 inputs at the locked corners and at the crossings of process,
 supply, temperature and passives is in the model sweep table (`make model-sweep`), misses
 included.

@@ -96,8 +96,9 @@ ran on the blocks, as said above.
 | vi_loop_phase_margin, extracted blocks | at least 45 deg | 72.1 / 69.2 deg (-2.9 deg) | 66.7 / 63.8 deg (-2.8 deg) | 76.1 / 73.1 deg (-3.0 deg) |
 | model_agreement, model against transistors at full scale | at most 2% | 0.25 / 0.31 % (+0.06 %) | 0.39 / 0.48 % (+0.09 %) | 0.22 / 0.28 % (+0.06 %) |
 
-Every row is met at every corner, the stretch row too, on the macro or, for the three rows
-marked, on the extracted blocks. R*C and the compensation resistor are sized on the extracted macro, so the schematic runs 1.3 to 1.9% faster: it lacks
+Every row is met at every corner, the stretch row too without mismatch (with mismatch it fails
+in some samples at the slow and fast corners), on the macro or, for the three rows marked, on
+the extracted blocks. R*C and the compensation resistor are sized on the extracted macro, so the schematic runs 1.3 to 1.9% faster: it lacks
 0.13 pF of wiring on RAMP at tt (63 fF in the timing capacitor, 20 fF between the blocks and the
 rest in the blocks on RAMP) and 4 to 5 ns of each comparator's delay at full-scale slope (from
 the model bench in both runs). Its slow full scale (322.6 kHz) sits close under the limit and
