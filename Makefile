@@ -2,20 +2,33 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff lock layout rtl antenna pictures crossings jitter-check mismatch-corners model-sweep cosim-duty datasheet clean
+.PHONY: sim test venv pytest signoff lock layout rtl antenna pictures crossings jitter-check mismatch-corners model-sweep cosim-duty datasheet clean
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
+# The benches' scripts run as python3, so every recipe finds the project's environment first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 # run the converter at the typical corner
-sim:
+sim: build/gds/vfc.gds venv
 	$(SIGNOFF) sim signoff/vfc.toml function --corner tt
 	$(SIGNOFF) sim signoff/vfc.toml fullscale --corner tt --samples 0
+
+# the measurement scripts' Python packages
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
 
 # layouts, the counter's builds, measurement tests, then the whole sign-off on every configuration
 test: layout rtl pytest signoff
@@ -54,7 +67,7 @@ build/cosim/counter_cosim.vvp: benches/counter_cosim.v rtl/counter.sv
 
 # the counter co-simulated in duty-cycled mode at VDD/30 at tt, outside CI
 COSIM_DUTY := $(SIGNOFF) sim signoff/vfc.toml counter_cosim_duty --corner tt --out build/cosim-duty
-cosim-duty: build/cosim/counter_cosim.vvp
+cosim-duty: build/cosim/counter_cosim.vvp venv
 	@mkdir -p build
 	echo "command: $(COSIM_DUTY)" > build/cosim-duty.log
 	$(COSIM_DUTY) 2>&1 | tee -a build/cosim-duty.log
@@ -65,12 +78,12 @@ build/counter-timing/timing.log: benches/counter_timing_tb.sv rtl/counter.sv rtl
 	iverilog -g2012 -I rtl -o build/counter-timing/timing.vvp benches/counter_timing_tb.sv rtl/counter.sv rtl/vfc_model.sv
 	vvp -n build/counter-timing/timing.vvp > $@
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # every core: each ngspice run takes one thread
 SIGNOFF_JOBS ?= $(shell nproc)
-signoff:
+signoff: venv
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config -j $(SIGNOFF_JOBS)"; \
 	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS); \
@@ -84,7 +97,7 @@ pictures: layout
 # each block's shortest bench at the locked corners and the crossings, outside CI
 JOBS ?= 6
 CROSSING_BENCHES := headroom comparator_headroom stability comparator current_source fullscale startup
-crossings:
+crossings: venv
 	@mkdir -p build
 	corners=$$($(PYTHON) -m vfc.crossings --corners); \
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
@@ -93,19 +106,19 @@ crossings:
 	$(PYTHON) -m vfc.crossings build/crossings.log doc/crossings.rst && exit $$status
 
 # seeded noise on both thresholds, against the jitter estimator, outside CI
-jitter-check:
+jitter-check: venv
 	@mkdir -p build
 	$(SIGNOFF) sim sweeps/jitter_check.toml jitter_check --corner tt --at sigma=0,1m -j 2 \
 	  --out build/jitter-check 2>&1 | tee build/jitter-check.log
 
 # full scale under 30 mismatch samples at the slow and fast corners and the highest crossing, outside CI
-mismatch-corners:
+mismatch-corners: venv
 	@mkdir -p build
 	$(SIGNOFF) sim sweeps/crossings.toml fullscale --corner slow,fast,ss_1v98_0c_plow --samples 30 -j $(JOBS) \
 	  --out build/mismatch-corners 2>&1 | tee build/mismatch-corners.log
 
 # the model's 101-point curve and its agreement at the locked corners and the crossings, outside CI
-model-sweep:
+model-sweep: venv
 	@mkdir -p build
 	corners=$$($(PYTHON) -m vfc.crossings --corners); \
 	$(SIGNOFF) sim sweeps/crossings.toml model -j $(JOBS) --corner $$corners --out build/model-sweep \
@@ -115,7 +128,7 @@ model-sweep:
 
 # the datasheet's runs, then its plots and characteristics table in doc/, outside CI
 # The runs take --samples 0 because fullscale's mismatch row would otherwise add 30 samples at each corner.
-datasheet: build/cosim/counter_cosim.vvp build/counter-timing/timing.log cosim-duty
+datasheet: build/cosim/counter_cosim.vvp build/counter-timing/timing.log cosim-duty venv
 	@test -f build/signoff/vfc/spec/values.csv || \
 	  { echo "datasheet: build/signoff/vfc/spec/values.csv is missing, run the full sign-off (make test) first"; exit 1; }
 	@mkdir -p build

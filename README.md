@@ -525,8 +525,9 @@ Two commands do the work:
     make sim     # the converter at the typical corner: VIN/VDD = 1/6 and full scale
     make test    # the layouts, the counter's flow, the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs, through `.ci/run`, which checks the tools, builds the Python
-environment in `build/venv` and prints `signoff/pending`. On 2026-12-24 `.ci/run` took 24.0 minutes
+Both build the Python environment in `build/venv` from `requirements.txt` when it is missing,
+and `make sim` draws the layouts that it simulates first. `make test` is what CI runs, through
+`.ci/run`, which checks the tools and prints `signoff/pending`. On 2026-12-24 `.ci/run` took 24.0 minutes
 on 8 cores in a fresh clone with an empty HOME, with the whole converter simulated on its
 extracted macro, the counter's flow and its co-simulation at three corners.
 
