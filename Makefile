@@ -14,6 +14,8 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 # The benches' scripts run as python3, so every recipe finds the project's environment first.
+# The machine's own python3 is kept for making that environment and for KLayout's module.
+BASE_PYTHON := $(shell command -v python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # run the converter at the typical corner
@@ -26,7 +28,7 @@ venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
 	rm -rf $(VENV)
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 	touch $@
 
@@ -90,7 +92,7 @@ signoff: venv
 	done
 
 # small PNGs of the built layouts for the documents, with KLayout's Python module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(BASE_PYTHON))
 pictures: layout
 	$(KLAYOUT_PYTHON) -m vfc.layout_picture $(LAYOUTS) --out doc --name-blocks vfc
 
